@@ -1,0 +1,91 @@
+Design review
+=============
+
+This table follows each finding of the design review of the track-and-hold plan to its fix and to the test or run that covers it. Where the covering test belongs to a part that is not built yet, the row says so, and that part has its row in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 34
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The ff corner was locked at 1.95 V, so clock nodes that overshoot the rail break the 1.95 V rating in hold.
+     - serious
+     - The locked ff_hot_high corner is at 1.89 V, and the clock buffer is sized for slower edges.
+     - The stress bench at ff_hot_high. Not built yet: ``track_hold_20m:spec:terminal_voltage*`` is pending.
+   * - R2
+     - The pedestal at vin = 1.5 V at ff exceeds the 3 mV row at the planned width, and a dummy switch takes no charge there.
+     - serious
+     - MS is one finger of 2 um with no dummy. CC_RISE from phib and CC_FALL from phi cancel the constant part of the pedestal.
+     - The pedestal bench runs 0.3, 0.9 and 1.5 V at every corner, ff_hot_high included, on the extracted netlist in ``signoff run``. Emmfit's own pedestal estimate is not built yet (``emmfit:switch_terms``).
+   * - R3
+     - The boosted VGS falls with vin through the ground-referenced capacitance on g and q, so a narrow switch fails SFDR.
+     - serious
+     - CB is 150 fF, and the layout keeps the capacitance on g and q small. Sizing CB from the Ron spread is part of the switch terms.
+     - Emmfit's VB against a track-phase simulation and the SFDR bench at ss_cold_low. Neither is built yet (``emmfit:switch_terms``, ``track_hold_20m:spec:sfdr*``).
+   * - R4
+     - Track start after a full-scale step drives g less vout above 1.95 V and forward-biases the drain junction of MS.
+     - serious
+     - M4 is one finger of 0.5 um at L = 0.5 um, which slows the rise of g. The bound on VB at ff belongs to the switch terms.
+     - The stress bench with the settling bench's full-scale steps at ff_hot_high. Not built yet (``track_hold_20m:spec:terminal_voltage*``).
+   * - R5
+     - Ron as 1/gds leaves out the kit's series diffusion resistance.
+     - serious
+     - The schematic netlist writes nrd and nrs in the extracted form. The tables are not built yet.
+     - The table test of one finger at each corner and the predict bench. Not built yet (``emmfit:tables``, ``track_hold_20m:spec:ron_prediction*``).
+   * - R6
+     - The table sweep breaks its time budget and CI's 60 minutes.
+     - serious
+     - One deck a device and corner, nine tables in CI.
+     - CI's printed sweep time. Not built yet (``emmfit:tables``).
+   * - R7
+     - W = N with nf = N takes the wrong model bin in ngspice.
+     - major
+     - Every transistor of N fingers is an xschem instance array of N one-finger instances, and every finger width lies inside one model bin.
+     - ``tests/test_netlist.py`` checks that the netlist holds one-finger instances in the counts of the size file. The current of N fingers against one finger belongs to the tables (``emmfit:tables``).
+   * - R8
+     - The table axes stop short of the block's own biases.
+     - major
+     - The axes of the plan reach VSB = 1.8 V and VGS and VDS = 2.0 V.
+     - Lookups at the block's biases. Not built yet (``emmfit:tables``).
+   * - R9
+     - Linear interpolation of fT in L is 12 percent off between grid points.
+     - major
+     - Logarithmic interpolation in L.
+     - A gain case between grid points through the predict bench. Not built yet (``emmfit:gain_sizing``).
+   * - R10
+     - The undersized-switch fault voids the settling run instead of failing it.
+     - major
+     - The settling post script extrapolates the error's decay over the last 3 ns of track where vout has not settled, so a figure is always printed, and a record whose error does not decay is an error, not a pass.
+     - ``tests/test_settling.py`` compares both the simulated and the extrapolated times with ln(1000) tau of a synthetic exponential. The fault ``undersized_switch`` runs in ``signoff run``.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Case
+     - What holds
+     - Fix
+     - Test or run
+   * - S1
+     - The n-well of M2 and M4 is tied to q, so its junction to the substrate adds ground-referenced capacitance on q that the switch estimate must count.
+     - M2 and M4 share one n-well in the layout. The switch estimate is not built yet, and its pending row carries the rule.
+     - CASE1
+   * - S2
+     - Widening a device at the same ID cannot restore gm at the worst corner in weak inversion, and the prediction rows compare only prediction with simulation.
+     - Not built yet. The pending row ``emmfit:gain_sizing`` carries the rule: raise the fT target until fT holds at every corner, then scale ID and W together, and fail when either target is missed.
+     - CASE2
+   * - S3
+     - The worst case for the terminal voltage is ff at 1.89 V with high C, which no corner of the configuration runs.
+     - Not built yet. The pending row ``emmfit:crossings`` requires the stress, SFDR and settling benches at the crossings, including ff at 1.89 V with high R and C.
+     - CASE3

@@ -1,0 +1,74 @@
+"""Schematic netlist"""
+
+import re
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from emmfit.design import load_design
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "track_hold_20m.toml"
+DEVICE = re.compile(r"^X(\w+)(?:\[\d+\])? (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) (.*)$")
+
+def run_netlister(design, out):
+    return subprocess.run([sys.executable, "-m", "emmfit.netlist", str(design), "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    out = tmp_path_factory.mktemp("netlist")
+    result = run_netlister(DESIGN, out)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    return (out / "track_hold.spice").read_text()
+
+
+def test_subcircuit_ports(netlist):
+    assert ".subckt track_hold vin vout clk vdd vss" in netlist
+    assert netlist.rstrip().endswith(".ends") or "\n.ends" in netlist
+
+
+def test_every_transistor_is_one_finger(netlist):
+    design = load_design(DESIGN)
+    counts = Counter()
+    for line in netlist.splitlines():
+        match = DEVICE.match(line)
+        if not match or match.group(6).startswith("cap_"):
+            continue
+        name, parameters = match.group(1), match.group(7)
+        device = design.transistors[name]
+        print(f"{name}: {parameters[:40]}")
+        assert re.search(r"\bnf=1\b", parameters)
+        assert float(re.search(r"\bW=(\S+)", parameters).group(1)) == pytest.approx(device.finger_width)
+        assert float(re.search(r"\bL=(\S+)", parameters).group(1)) == pytest.approx(device.length)
+        assert re.search(r"\bmult=1\b", parameters)
+        counts[name] += 1
+    assert counts == {name: device.fingers for name, device in design.transistors.items()}
+
+
+def test_finger_widths_lie_inside_one_bin():
+    edges = (0.42, 0.55, 1.0, 3.0, 5.0, 7.0)
+    for device in load_design(DESIGN).transistors.values():
+        assert device.finger_width not in edges, device.name
+        assert 0.42 < device.finger_width < 7.0, device.name
+
+
+def test_garbled_design_fails(tmp_path):
+    garbled = tmp_path / "track_hold_20m.toml"
+    garbled.write_text(DESIGN.read_text().replace("[device.M8]", "[device.M8"))
+    result = run_netlister(garbled, tmp_path / "out")
+    assert result.returncode != 0
+    assert "not valid TOML" in result.stderr
+
+
+def test_design_without_a_drawn_device_fails(tmp_path):
+    extra = tmp_path / "track_hold_20m.toml"
+    extra.write_text(DESIGN.read_text() + '\n[device.M9]\nmodel = "nfet_01v8"\nfinger_width = 2.0\nfingers = 1\nlength = 0.15\nwell = "vss"\n')
+    result = run_netlister(extra, tmp_path / "out")
+    assert result.returncode != 0
+    assert "M9" in result.stderr

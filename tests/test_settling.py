@@ -1,0 +1,140 @@
+"""Settling measurement"""
+
+import math
+
+import pytest
+
+from emmfit.bench import settling
+from emmfit.bench.settling import measure, settling_time
+from emmfit.bench.waveform import MeasurementError, read_wrdata
+
+VDD = 1.8
+STEP_S = 20e-12
+PERIOD = 50e-9
+
+
+def exponential(start, end, initial, target, tau):
+    count = round((end - start) / STEP_S)
+    time = [start + index * (end - start) / count for index in range(count + 1)]
+    vout = [target + (initial - target) * math.exp(-(t - start) / tau) for t in time]
+    return time, vout
+
+
+def bench_record(tau_up, tau_down):
+    """Two track phases, up from 0.3 V then down from 1.5 V, each an exponential."""
+    time, clock, source, vout = [], [], [], []
+    phases = [(0.3, 1.5, tau_up), (1.5, 0.3, tau_down)]
+    half = round(PERIOD / 2 / STEP_S)
+    for index, (initial, target, tau) in enumerate(phases):
+        offset = index * PERIOD
+        start = offset + PERIOD / 2
+        for point in range(2 * half):
+            t = offset + point * STEP_S
+            time.append(t)
+            source.append(initial if point < half // 2 else target)
+            if point < half:
+                clock.append(0.0)
+                vout.append(initial)
+            else:
+                clock.append(VDD)
+                vout.append(target + (initial - target) * math.exp(-(t - start) / tau))
+    time.append(2 * PERIOD)
+    clock.append(0.0)
+    source.append(0.3)
+    vout.append(vout[-1])
+    return {"time": time, "v(clk)": clock, "v(src)": source, "v(vout)": vout}
+
+
+def test_exponential_against_hand_calculation():
+    print("tau = 1 ns: expect ln(1000) tau = 6.908 ns")
+    time, vout = exponential(0.0, 25e-9, 0.3, 1.5, 1e-9)
+    seconds, extrapolated = settling_time(time, vout, 1.5, 0.0, 25e-9, 1.2e-3)
+    assert not extrapolated
+    assert seconds == pytest.approx(math.log(1000) * 1e-9, abs=2 * STEP_S)
+
+
+def test_extrapolation_against_hand_calculation():
+    print("tau = 5 ns over a 25 ns track phase: expect 34.54 ns by extrapolation")
+    time, vout = exponential(0.0, 25e-9, 0.3, 1.5, 5e-9)
+    seconds, extrapolated = settling_time(time, vout, 1.5, 0.0, 25e-9, 1.2e-3)
+    assert extrapolated
+    assert seconds == pytest.approx(math.log(1000) * 5e-9, rel=0.01)
+
+
+def test_error_just_inside_band_at_end_is_simulated():
+    tau = 25e-9 / math.log(1000 / 0.999)
+    time, vout = exponential(0.0, 25e-9, 0.3, 1.5, tau)
+    seconds, extrapolated = settling_time(time, vout, 1.5, 0.0, 25e-9, 1.2e-3)
+    assert not extrapolated
+    assert seconds <= 25e-9
+
+
+def test_error_just_outside_band_at_end_is_extrapolated():
+    tau = 25e-9 / math.log(1000 / 1.001)
+    time, vout = exponential(0.0, 25e-9, 0.3, 1.5, tau)
+    seconds, extrapolated = settling_time(time, vout, 1.5, 0.0, 25e-9, 1.2e-3)
+    assert extrapolated
+    assert 25e-9 < seconds < 25.1e-9
+
+
+def test_no_decay_fails():
+    time = [index * STEP_S for index in range(1000)]
+    vout = [1.49 for _ in time]
+    with pytest.raises(MeasurementError, match="does not decay"):
+        settling_time(time, vout, 1.5, 0.0, time[-1], 1.2e-3)
+
+
+def test_worst_step_is_picked_up_slower():
+    worst, steps = measure(bench_record(2e-9, 1e-9), VDD)
+    assert worst == pytest.approx(math.log(1000) * 2e-9, abs=3 * STEP_S)
+    assert len(steps) == 2
+
+
+def test_worst_step_is_picked_down_slower():
+    worst, _ = measure(bench_record(1e-9, 2e-9), VDD)
+    assert worst == pytest.approx(math.log(1000) * 2e-9, abs=3 * STEP_S)
+
+
+def test_one_direction_only_fails():
+    record = bench_record(1e-9, 1e-9)
+    record["v(src)"] = [1.5 for _ in record["v(src)"]]
+    with pytest.raises(MeasurementError):
+        measure(record, VDD)
+
+
+def test_missing_vector_fails():
+    record = bench_record(1e-9, 1e-9)
+    del record["v(vout)"]
+    with pytest.raises(MeasurementError, match=r"v\(vout\) is missing"):
+        measure(record, VDD)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "settling.dat"
+    path.write_text("time v(clk) v(src) v(vout)\n0 0 0.3 0.3\n1e-9 0 0.3 abc\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        read_wrdata(path)
+
+
+def test_truncated_line_fails(tmp_path):
+    path = tmp_path / "settling.dat"
+    path.write_text("time v(clk) v(src) v(vout)\n0 0 0.3 0.3\n1e-9 0 0.3\n")
+    with pytest.raises(MeasurementError, match="3 fields where 4 were named"):
+        read_wrdata(path)
+
+
+def test_missing_file_fails_the_command(tmp_path, capsys):
+    assert settling.main([str(tmp_path / "absent.dat"), "--vdd", "1.8"]) != 0
+    assert "file not found" in capsys.readouterr().err
+
+
+def test_command_prints_figure(tmp_path, capsys):
+    record = bench_record(1e-9, 1.5e-9)
+    path = tmp_path / "settling.dat"
+    names = ["time", "v(clk)", "v(src)", "v(vout)"]
+    rows = zip(*(record[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+    assert settling.main([str(path), "--vdd", "1.8"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].startswith("settling_ns = ")
+    assert float(lines[-1].split("=")[1]) == pytest.approx(math.log(1000) * 1.5, abs=0.06)
