@@ -385,14 +385,34 @@ def netlist(design_path, out, schematic=None, symbol=None):
     return target
 
 
+def resize_drawn(design_path, schematic=None):
+    """Write the size file's numbers into the drawn schematic, so that it shows the sizes it is built with."""
+    design = load_design(design_path)
+    schematic = Path(schematic) if schematic else REPOSITORY / "xschem" / f"{design.block}.sch"
+    text = schematic.read_text()
+    sized, _ = sized_schematic(text, design, display(schematic))
+    if sized == text:
+        say(f"{display(schematic)} already holds the sizes of {display(design_path)}")
+        return False
+    schematic.write_text(sized)
+    say(f"wrote the sizes of {display(design_path)} into {display(schematic)}")
+    return True
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="emmfit-netlist", description="Size the block's schematic and netlist it with xschem.")
     parser.add_argument("design", help="size file, for example design/track_hold_20m.toml")
-    parser.add_argument("--out", required=True, help="output folder, for example build/track_hold_20m")
+    parser.add_argument("--out", help="output folder, for example build/track_hold_20m")
     parser.add_argument("--schematic", help="schematic to size (default xschem/BLOCK.sch)")
+    parser.add_argument("--resize-drawn", action="store_true", help="write the sizes into the drawn schematic instead")
     args = parser.parse_args(argv)
+    if not args.resize_drawn and not args.out:
+        parser.error("--out is required")
     try:
-        netlist(args.design, args.out, args.schematic)
+        if args.resize_drawn:
+            resize_drawn(args.design, args.schematic)
+        else:
+            netlist(args.design, args.out, args.schematic)
     except (DesignError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2 if isinstance(error, DesignError) else 1

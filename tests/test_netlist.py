@@ -72,3 +72,11 @@ def test_design_without_a_drawn_device_fails(tmp_path):
     result = run_netlister(extra, tmp_path / "out")
     assert result.returncode != 0
     assert "M9" in result.stderr
+
+
+def test_drawn_schematic_holds_the_sizes():
+    from emmfit.netlist import sized_schematic
+    schematic = ROOT / "xschem" / "track_hold.sch"
+    text = schematic.read_text()
+    sized, _ = sized_schematic(text, load_design(DESIGN), "xschem/track_hold.sch")
+    assert sized == text, "run python3 -m emmfit.netlist design/track_hold_20m.toml --resize-drawn"

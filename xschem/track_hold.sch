@@ -411,7 +411,7 @@ spiceprefix=X
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -60 0 0 {name=CC_RISE
 model=cap_mim_m3_1
 W=2
-L=2.7
+L=2.9
 MF=1
 spiceprefix=X
 }

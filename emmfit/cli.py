@@ -1,0 +1,25 @@
+"""Emmfit command line."""
+
+import sys
+
+from emmfit import design, netlist
+
+COMMANDS = {
+    "check": (design.main, "read a size file, and a chip file with --chip"),
+    "netlist": (netlist.main, "size the schematic and netlist it with xschem"),
+}
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv or argv[0] in ("-h", "--help") or argv[0] not in COMMANDS:
+        print("usage: emmfit COMMAND [ARGS]\n")
+        for name, (_, about) in COMMANDS.items():
+            print(f"  {name:10} {about}")
+        return 0 if argv and argv[0] in ("-h", "--help") else 2
+    command, _ = COMMANDS[argv[0]]
+    return command(argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
