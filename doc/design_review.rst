@@ -80,12 +80,12 @@ Cases of the second review
    * - S1
      - The n-well of M2 and M4 is tied to q, so its junction to the substrate adds ground-referenced capacitance on q that the switch estimate must count.
      - M2 and M4 share one n-well in the layout. The switch estimate is not built yet, and its pending row carries the rule.
-     - CASE1
+     - ``python3 -m emmfit.review benches/review/boost_spread.sp --corner ss,1.62,-40,high,high`` on the schematic netlist of the first sizing gave a spread of the boosted VGS of 29.8 mV between vin = 0.3 and 1.5 V. The same run with ``--add "Cq q vss 2f"`` gave 42.4 mV, so 2 fF of well junction on q raises the spread by 42 percent. The SFDR bench that would show the cost in dB is not built yet.
    * - S2
      - Widening a device at the same ID cannot restore gm at the worst corner in weak inversion, and the prediction rows compare only prediction with simulation.
      - Not built yet. The pending row ``emmfit:gain_sizing`` carries the rule: raise the fT target until fT holds at every corner, then scale ID and W together, and fail when either target is missed.
-     - CASE2
+     - ``python3 -m emmfit.review benches/review/gm_corners.sp`` holds one finger of 2 um at L = 0.5 um at 5.5 uA and VDS = 0.9 V. gm was 83.0 uS (gm/ID 15.1) at tt and 70.7 uS at ff_hot_high, 0.85 of the typical value. The largest gm/ID of the same device was 26.2 at tt and 19.8 at ff_hot_high, so a device sized at gm/ID 25 at tt reaches at most 0.79 of its gm at 125 C at the same ID, whatever its width.
    * - S3
      - The worst case for the terminal voltage is ff at 1.89 V with high C, which no corner of the configuration runs.
      - Not built yet. The pending row ``emmfit:crossings`` requires the stress, SFDR and settling benches at the crossings, including ff at 1.89 V with high R and C.
-     - CASE3
+     - ``python3 -m emmfit.review benches/review/boost_spread.sp`` after full-scale steps gave a largest g less vout of 1.93 V at ff, 1.89 V, 125 C with low R and C, 2.05 V at the same corner with high R and C, and 2.01 V at tt. The first sizing therefore breaks the 1.95 V rating already at tt, and ``track_hold_20m:spec:terminal_voltage*`` stays pending with these figures until the stress bench and the switch terms exist.

@@ -6,13 +6,13 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from emmfit.corners import LEVELS, PROCESSES
+
 TRANSISTOR_MODELS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")
 CAPACITOR_MODELS = ("cap_mim_m3_1",)
 TRANSISTOR_KEYS = ("model", "finger_width", "fingers", "length", "well")
 CAPACITOR_KEYS = ("model", "width", "length")
 KITS = ("sky130A",)
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-LEVELS = ("low", "nom", "high")
 
 
 class DesignError(Exception):

@@ -1,0 +1,86 @@
+"""Short runs of the review cases at one corner."""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from emmfit.corners import CornerError, header
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
+NGSPICE_TIMEOUT = 600
+
+
+class ReviewError(Exception):
+    """A case run that gives no figure."""
+
+
+def parse_corner(text):
+    fields = text.split(",")
+    if len(fields) != 5:
+        raise ReviewError(f"corner {text!r} is not PROCESS,VDD,TEMP,RES,CAP")
+    try:
+        return fields[0], float(fields[1]), float(fields[2]), fields[3], fields[4]
+    except ValueError:
+        raise ReviewError(f"corner {text!r} has a supply or temperature that is not a number") from None
+
+
+def with_extra_lines(netlist, lines):
+    """The netlist with lines added at the end of its subcircuit."""
+    if not lines:
+        return netlist
+    if netlist.count("\n.ends") != 1:
+        raise ReviewError("the netlist must hold exactly one subcircuit to take extra lines")
+    return netlist.replace("\n.ends", "\n" + "\n".join(lines) + "\n.ends")
+
+
+def run_case(deck, corner, netlist, folder, extra=()):
+    deck, netlist, folder = Path(deck), Path(netlist), Path(folder)
+    for path in (deck, netlist):
+        if not path.is_file():
+            raise ReviewError(f"{path}: file not found")
+    if shutil.which("ngspice") is None:
+        raise ReviewError("ngspice not found on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    body = deck.read_text().splitlines()
+    text = body[0] + "\n" + header(*corner) + with_extra_lines(netlist.read_text(), list(extra)) + "\n".join(body[1:]) + "\n"
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+        raise ReviewError(f"ngspice failed in {folder}, see run.log")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    if not figures:
+        raise ReviewError(f"{deck} printed no figure")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="emmfit-review", description="Run a review case deck at one corner.")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", required=True, help="PROCESS,VDD,TEMP,RES,CAP, for example ss,1.62,-40,high,high")
+    parser.add_argument("--netlist", default="build/track_hold_20m/track_hold.spice")
+    parser.add_argument("--add", action="append", default=[], help="a line to add inside the subcircuit")
+    parser.add_argument("--folder", help="run folder (default build/review/DECK_CORNER)")
+    args = parser.parse_args(argv)
+    try:
+        corner = parse_corner(args.corner)
+        folder = args.folder or f"build/review/{Path(args.deck).stem}_{'_'.join(str(field) for field in corner)}"
+        print(f"review: {args.deck} at {args.corner}" + "".join(f", with {line!r}" for line in args.add), flush=True)
+        figures = run_case(args.deck, corner, args.netlist, folder, args.add)
+    except (ReviewError, CornerError) as error:
+        print(f"review: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

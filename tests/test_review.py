@@ -1,0 +1,73 @@
+"""Review case runner"""
+
+from pathlib import Path
+
+import pytest
+
+from emmfit.corners import CornerError, header
+from emmfit.review import ReviewError, parse_corner, run_case, with_extra_lines
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ".subckt block a b\nR1 a b 1k\n.ends\n"
+
+
+def test_corner_parses():
+    assert parse_corner("ss,1.62,-40,high,high") == ("ss", 1.62, -40.0, "high", "high")
+
+
+def test_garbled_corner_fails():
+    with pytest.raises(ReviewError, match="not PROCESS,VDD,TEMP,RES,CAP"):
+        parse_corner("ss,1.62,-40")
+    with pytest.raises(ReviewError, match="not a number"):
+        parse_corner("ss,low,-40,high,high")
+
+
+def test_header_loads_the_corner():
+    text = header("ff", 1.89, 125, "low", "low")
+    assert "parameters_fet_ff.spice" in text and "parameters_cap_low.spice" in text
+    assert ".temp 125" in text and ".param vdd=1.89" in text
+
+
+def test_unknown_process_fails():
+    with pytest.raises(CornerError, match="process 'nokit'"):
+        header("nokit", 1.8, 27)
+
+
+def test_missing_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(CornerError, match="PDK_ROOT is not set"):
+        header("tt", 1.8, 27)
+
+
+def test_extra_lines_go_inside_the_subcircuit():
+    assert with_extra_lines(NETLIST, ["C1 a b 1f"]) == ".subckt block a b\nR1 a b 1k\nC1 a b 1f\n.ends\n"
+
+
+def test_extra_lines_need_one_subcircuit():
+    with pytest.raises(ReviewError, match="exactly one subcircuit"):
+        with_extra_lines(NETLIST + NETLIST, ["C1 a b 1f"])
+
+
+def test_missing_deck_fails(tmp_path):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(NETLIST)
+    with pytest.raises(ReviewError, match="file not found"):
+        run_case(tmp_path / "absent.sp", ("tt", 1.8, 27, "nom", "nom"), netlist, tmp_path / "run")
+
+
+def test_divider_against_hand_calculation(tmp_path):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(NETLIST)
+    deck = tmp_path / "divider.sp"
+    deck.write_text("* divider\nV1 a 0 {vdd}\nX1 a b block\nR2 b 0 3k\n.control\nop\nlet tap = v(b)\nprint tap\n.endc\n.end\n")
+    figures = run_case(deck, ("tt", 1.8, 27, "nom", "nom"), netlist, tmp_path / "run")
+    assert figures["tap"] == pytest.approx(1.8 * 3 / 4, rel=1e-6)
+
+
+def test_deck_that_fails_is_an_error(tmp_path):
+    netlist = tmp_path / "block.spice"
+    netlist.write_text(NETLIST)
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\nV1 a 0 {vdd}\nX1 a b nosuchblock\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(ReviewError):
+        run_case(deck, ("tt", 1.8, 27, "nom", "nom"), netlist, tmp_path / "run")
