@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN := design/$(CHIP).toml
 CHIPFILE := chips/$(CHIP).toml
 SCHEMATIC := $(BUILD)/$(BLOCK).spice
-DEVICE_LIST := $(BUILD)/devices.list
+DEVICE_LIST := $(BUILD)/devices.txt
 LAYOUT := $(BUILD)/gds/$(BLOCK).gds
 
 .PHONY: all check netlist devices layout build signoff png test clean
@@ -35,7 +35,7 @@ devices: check
 # Placed and wired block
 layout: devices
 	mkdir -p $(BUILD)/gds
-	$(KLAYOUT_PYTHON) layout/track_hold.py --design $(DESIGN) --devices $(BUILD)/devices --out $(LAYOUT)
+	DEVICE_DIR=$(BUILD)/devices OUTPUT=$(LAYOUT) $(KLAYOUT_PYTHON) layout/track_hold.py
 
 build: netlist layout
 
@@ -45,7 +45,7 @@ signoff: build
 
 # Picture of the layout for the README
 png: layout
-	klayout -zz -r layout/picture.py -rd gds=$(LAYOUT) -rd png=doc/$(CHIP)_layout.png
+	klayout -zz -r layout/snapshot.py -rd gds=$(LAYOUT) -rd png=doc/$(CHIP)_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests
