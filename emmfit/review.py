@@ -56,8 +56,6 @@ def run_case(deck, corner, netlist, folder, extra=()):
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    if not figures:
-        raise ReviewError(f"{deck} printed no figure")
     return figures
 
 
@@ -74,6 +72,8 @@ def main(argv=None):
         folder = args.folder or f"build/review/{Path(args.deck).stem}_{'_'.join(str(field) for field in corner)}"
         print(f"review: {args.deck} at {args.corner}" + "".join(f", with {line!r}" for line in args.add), flush=True)
         figures = run_case(args.deck, corner, args.netlist, folder, args.add)
+        if not figures:
+            raise ReviewError(f"{args.deck} printed no figure")
     except (ReviewError, CornerError) as error:
         print(f"review: error: {error}", file=sys.stderr)
         return 1
