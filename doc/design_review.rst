@@ -24,7 +24,7 @@ Findings of the first review
      - The pedestal at vin = 1.5 V at ff exceeds the 3 mV row at the planned width, and a dummy switch takes no charge there.
      - serious
      - MS is one finger of 2 um with no dummy. CC_RISE from phib and CC_FALL from phi cancel the constant part of the pedestal.
-     - The pedestal bench runs 0.3, 0.9 and 1.5 V at every corner, ff_hot_high included, on the extracted netlist in ``signoff run``. Emmfit's own pedestal estimate is not built yet (``emmfit:switch_terms``).
+     - The pedestal bench runs 0.3, 0.9 and 1.5 V. The locked row takes its 20 mismatch samples at tt only, so the configuration adds the row pedestal_corners, which holds the same limit at every corner. ``signoff run`` of commit f9c8c38 gave -0.58 mV at vin = 1.5 V at ff_hot_high, and at most 1.75 mV over all corners and levels. Emmfit's own pedestal estimate is not built yet (``emmfit:switch_terms``).
    * - R3
      - The boosted VGS falls with vin through the ground-referenced capacitance on g and q, so a narrow switch fails SFDR.
      - serious
@@ -64,7 +64,7 @@ Findings of the first review
      - The undersized-switch fault voids the settling run instead of failing it.
      - major
      - The settling post script extrapolates the error's decay over the last 3 ns of track where vout has not settled, so a figure is always printed, and a record whose error does not decay is an error, not a pass.
-     - ``tests/test_settling.py`` compares both the simulated and the extrapolated times with ln(1000) tau of a synthetic exponential. The fault ``undersized_switch`` runs in ``signoff run``.
+     - ``tests/test_settling.py`` compares both the simulated and the extrapolated times with ln(1000) tau of a synthetic exponential. ``tests/test_settling_second_simulation.py`` compares the extrapolated time of the undersized switch at ss_cold_low with a run whose track phase lasts 125 ns (33.66 against 33.50 ns). The fault ``undersized_switch`` runs in ``signoff run`` and gave 31.6, 51.6 and 26.5 ns at tt, ss_cold_low and ff_hot_high in the run of commit f9c8c38.
 
 Cases of the second review
 --------------------------

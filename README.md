@@ -38,7 +38,24 @@ A missing or garbled chip or size file, or a missing key, stops `make` with a me
 
 ## Results
 
-RESULTS
+Every figure below comes from one `signoff run signoff/track_hold_20m.toml` of commit f9c8c38 on 2026-12-25, on the netlist that Magic extracted from the layout with wire resistance and capacitance. The pedestal at each corner is without mismatch. At tt the locked pedestal row also runs 20 mismatch samples.
+
+| Figure | tt | ss_cold_low | ff_hot_high | Limit |
+|---|---|---|---|---|
+| settling_ns, full-scale step to 0.1 percent | 8.88 | 12.70 | 7.76 | at most 20 |
+| pedestal_mv, worst of 0.3, 0.9 and 1.5 V | 1.386 | 1.748 | 1.557 | at most 3 |
+| pedestal at vin = 1.5 V, mV | -1.169 | -1.748 | -0.581 | |
+| pedestal_mv over 20 mismatch samples | 1.312 to 1.593 | | | at most 3 |
+
+| Figure | Value |
+|---|---|
+| Layout bounding box | 35.62 x 22.65 um, 806.8 um2 (stretch goal 1200 um2) |
+| Extracted wiring capacitance | 156.1 fF, with 359 wire resistors |
+| settling_ns with MS at one 0.42 um finger (fault undersized_switch) | 31.6, 51.6 and 26.5 ns at tt, ss_cold_low and ff_hot_high |
+
+The settling bench extrapolates the decay of the error where vout has not settled by the end of track. At ss_cold_low with the undersized switch the extrapolated 33.66 ns agreed with 33.50 ns from a 125 ns track phase on the schematic netlist (`tests/test_settling_second_simulation.py`).
+
+The SFDR, supply current, terminal voltage, droop, prediction and noise figures are not measured yet, because their benches are not built.
 
 ## What is open
 
