@@ -103,6 +103,25 @@ def positive(value, path, key):
     return value
 
 
+def device_entries(data, path, table, keys, models, kind):
+    """Name, key prefix and entry of every device in one table, with keys and model checked."""
+    for name, entry in require(data, table, path, "", dict).items():
+        where = f"{table}.{name}."
+        if not isinstance(entry, dict):
+            raise DesignError(f"{path}: key {table}.{name} must be a table")
+        unknown = set(entry) - set(keys)
+        if unknown:
+            raise DesignError(f"{path}: unknown key {where}{sorted(unknown)[0]}")
+        model = require(entry, "model", path, where, str)
+        if model not in models:
+            raise DesignError(f"{path}: key {where}model names no {kind} of the kit: {model!r}")
+        yield name, where, entry
+
+
+def size(entry, key, path, where, kind=float):
+    return positive(require(entry, key, path, where, kind), path, where + key)
+
+
 def load_design(path):
     path = Path(path)
     data = read_toml(path)
@@ -111,38 +130,20 @@ def load_design(path):
 
     # Transistors
     transistors = {}
-    devices = require(data, "device", path, "", dict)
-    for name, entry in devices.items():
-        where = f"device.{name}."
-        if not isinstance(entry, dict):
-            raise DesignError(f"{path}: key device.{name} must be a table")
-        unknown = set(entry) - set(TRANSISTOR_KEYS)
-        if unknown:
-            raise DesignError(f"{path}: unknown key {where}{sorted(unknown)[0]}")
-        model = require(entry, "model", path, where, str)
-        if model not in TRANSISTOR_MODELS:
-            raise DesignError(f"{path}: key {where}model names no device of the kit: {model!r}")
-        finger_width = positive(require(entry, "finger_width", path, where, float), path, where + "finger_width")
-        fingers = positive(require(entry, "fingers", path, where, int), path, where + "fingers")
-        length = positive(require(entry, "length", path, where, float), path, where + "length")
-        well = require(entry, "well", path, where, str)
-        transistors[name] = Transistor(name, model, finger_width, fingers, length, well)
+    for name, where, entry in device_entries(data, path, "device", TRANSISTOR_KEYS, TRANSISTOR_MODELS, "device"):
+        transistors[name] = Transistor(
+            name,
+            entry["model"],
+            size(entry, "finger_width", path, where),
+            size(entry, "fingers", path, where, int),
+            size(entry, "length", path, where),
+            require(entry, "well", path, where, str),
+        )
 
     # Capacitors
     capacitors = {}
-    for name, entry in require(data, "capacitor", path, "", dict).items():
-        where = f"capacitor.{name}."
-        if not isinstance(entry, dict):
-            raise DesignError(f"{path}: key capacitor.{name} must be a table")
-        unknown = set(entry) - set(CAPACITOR_KEYS)
-        if unknown:
-            raise DesignError(f"{path}: unknown key {where}{sorted(unknown)[0]}")
-        model = require(entry, "model", path, where, str)
-        if model not in CAPACITOR_MODELS:
-            raise DesignError(f"{path}: key {where}model names no capacitor of the kit: {model!r}")
-        width = positive(require(entry, "width", path, where, float), path, where + "width")
-        length = positive(require(entry, "length", path, where, float), path, where + "length")
-        capacitors[name] = Capacitor(name, model, width, length)
+    for name, where, entry in device_entries(data, path, "capacitor", CAPACITOR_KEYS, CAPACITOR_MODELS, "capacitor"):
+        capacitors[name] = Capacitor(name, entry["model"], size(entry, "width", path, where), size(entry, "length", path, where))
 
     return Design(path, chip, block, transistors, capacitors)
 
