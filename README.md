@@ -18,6 +18,10 @@ The block samples vin onto a 1 pF MIM hold capacitor through a bootstrapped NMOS
 
 The sampling switch MS and the devices that drive its bulk sit in an isolated p-well (w) that follows vin during track, so the switch's threshold does not move with the input. The pair CC_RISE and CC_FALL couples a small net charge from the clock phases onto vout at the hold edge, which cancels the part of the pedestal that does not depend on the input. The conditions of the chip are in `chips/track_hold_20m.toml`, the sizes in `design/track_hold_20m.toml`, and the specification's limits in `signoff/track_hold_20m.limits.toml`.
 
+## Layout
+
+Magic's sky130 device generators draw every transistor with its guard ring and every capacitor (`layout/devices.tcl`), and `layout/track_hold.py` places and wires them with klayout.db. The 1 pF hold capacitor covers the transistors on metal 3 and 4, so its bottom plate on vss shields the devices below it, and the boost capacitor and the two cancellation capacitors sit to its right. MS, MB1 and M3 share the isolated p-well w, and M7 has an isolated p-well of its own tied to n. Both p-wells lie in one deep n-well, separated by n-well and ringed by n-well tied to vdd, which keeps the gate wire g short. M2 and M4 share one n-well tied to q. The transistors are wired on li, metal 1 and metal 2, and each port is a label on metal in the top cell (vout on metal 4, the others on metal 2).
+
 ![Layout of track_hold for the 20 MS/s chip](doc/track_hold_20m_layout.png)
 
 ## Using it
@@ -32,7 +36,9 @@ Run the unit tests:
 
     make test
 
-`make` reads the chip and size files, writes the schematic netlist with xschem, generates the devices with Magic, places and wires them with KLayout, and runs `signoff run signoff/track_hold_20m.toml`. Only a last line of SIGNOFF PASS from `signoff` means that the block is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. Other targets build single steps: `make netlist`, `make devices`, `make layout`, `make png`.
+`make` reads the chip and size files, writes the schematic netlist with xschem, generates the devices with Magic, places and wires them with KLayout, and runs `signoff run signoff/track_hold_20m.toml`. Only a last line of SIGNOFF PASS from `signoff` means that the block is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. Other targets build single steps: `make check` (reads the chip and size files), `make netlist`, `make devices`, `make layout` and `make png`.
+
+The short cases of the design review run on the schematic netlist at one corner, for example `python3 -m emmfit.review benches/review/boost_spread.sp --corner ss,1.62,-40,high,high`. After a change of the size file, `python3 -m emmfit.netlist design/track_hold_20m.toml --resize-drawn` writes the new sizes into the drawn schematic.
 
 A missing or garbled chip or size file, or a missing key, stops `make` with a message that names the file and the key.
 
