@@ -37,8 +37,10 @@ def test_garbled_line_fails():
 
 
 def test_not_a_number_fails():
-    with pytest.raises(MeasurementError, match="not a number"):
+    with pytest.raises(MeasurementError, match="not a finite number"):
         read_pedestals(LOG.format(top="nan"))
+    with pytest.raises(MeasurementError, match="not a finite number"):
+        read_pedestals(LOG.format(top="-inf"))
 
 
 def test_twice_fails():

@@ -1,6 +1,7 @@
 """Worst pedestal of the pedestal bench."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -25,8 +26,8 @@ def read_pedestals(text):
             level, value = float(match.group(1)), float(match.group(2))
         except ValueError:
             raise MeasurementError(f"unreadable line {line.strip()!r}") from None
-        if value != value:
-            raise MeasurementError(f"pedestal at {level:g} V is not a number")
+        if not math.isfinite(value):
+            raise MeasurementError(f"pedestal at {level:g} V is not a finite number")
         if level in found:
             raise MeasurementError(f"pedestal at {level:g} V is given twice")
         found[level] = value
