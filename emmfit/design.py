@@ -175,6 +175,8 @@ def load_chip(path):
         raise DesignError(f"{path}: key corner holds no corner")
     for index, entry in enumerate(entries):
         where = f"corner[{index}]."
+        if not isinstance(entry, dict):
+            raise DesignError(f"{path}: key corner[{index}] must be a table")
         corner = Corner(
             require(entry, "name", path, where, str),
             require(entry, "process", path, where, str),

@@ -94,3 +94,10 @@ def test_chip_wrong_process_fails(tmp_path):
     path = edited(tmp_path, CHIP, "process = \"ss\"", "process = \"nokit\"")
     with pytest.raises(DesignError, match=r"corner\[1\].process must be one of"):
         load_chip(path)
+
+
+def test_chip_corner_that_is_no_table_fails(tmp_path):
+    path = tmp_path / "chip.toml"
+    path.write_text(CHIP.read_text().split("[[corner]]")[0] + 'corner = ["tt"]\n')
+    with pytest.raises(DesignError, match=r"key corner\[0\] must be a table"):
+        load_chip(path)
