@@ -98,6 +98,6 @@ def test_chip_wrong_process_fails(tmp_path):
 
 def test_chip_corner_that_is_no_table_fails(tmp_path):
     path = tmp_path / "chip.toml"
-    path.write_text(CHIP.read_text().split("[[corner]]")[0] + 'corner = ["tt"]\n')
+    path.write_text('corner = ["tt"]\n' + CHIP.read_text().split("[[corner]]")[0])
     with pytest.raises(DesignError, match=r"key corner\[0\] must be a table"):
         load_chip(path)
