@@ -20,7 +20,7 @@ def undersized_netlist(tmp_path_factory):
     """The schematic netlist with the undersized-switch patch applied to a copy of the size file."""
     work = tmp_path_factory.mktemp("undersized")
     shutil.copytree(ROOT / "design", work / "design")
-    patch = ROOT / "tests" / "faults" / "undersized_switch.patch"
+    patch = ROOT / "tests" / "cases" / "undersized_switch.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=work, check=True, capture_output=True)
     result = subprocess.run([sys.executable, "-m", "emmfit.netlist", str(work / "design" / "track_hold_20m.toml"),
                              "--out", str(work / "build")], cwd=ROOT, capture_output=True, text=True, timeout=300)
