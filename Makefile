@@ -9,33 +9,46 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 DESIGN := design/$(CHIP).toml
 CHIPFILE := chips/$(CHIP).toml
+LIMITS := signoff/$(CHIP).limits.toml
 SCHEMATIC := $(BUILD)/$(BLOCK).spice
 DEVICE_LIST := $(BUILD)/devices.txt
 LAYOUT := $(BUILD)/gds/$(BLOCK).gds
+CHECK = $(PYTHON) -m emmfit.design --chip $(CHIPFILE) --limits $(LIMITS) $(DESIGN)
 
 .PHONY: all check netlist devices layout build signoff png test clean
 
 all: signoff
 
-# Read the chip and size files
+# Read the chip, size and limits files
 check:
-	$(PYTHON) -m emmfit.design --chip $(CHIPFILE) $(DESIGN)
+	$(CHECK)
 
 # Schematic netlist from xschem
-netlist: check
+netlist:
+	rm -f $(SCHEMATIC) $(BUILD)/$(BLOCK).sch
+	$(CHECK)
 	$(PYTHON) -m emmfit.netlist $(DESIGN) --out $(BUILD)
 
 # Device cells from Magic's generators
-devices: check
+devices:
+	rm -rf $(BUILD)/devices $(DEVICE_LIST) $(LAYOUT)
+	@test -n "$(PDK_ROOT)" || { echo "make devices: PDK_ROOT is not set; set it to the folder that holds sky130A" >&2; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "make devices: Magic start-up file $(MAGICRC) not found; check PDK_ROOT" >&2; exit 1; }
+	$(CHECK)
 	mkdir -p $(BUILD)/devices
-	$(PYTHON) -m emmfit.design --tcl $(DESIGN) > $(DEVICE_LIST)
+	$(PYTHON) -m emmfit.design --tcl $(DESIGN) > $(DEVICE_LIST).tmp
+	mv $(DEVICE_LIST).tmp $(DEVICE_LIST)
 	DEVICE_LIST=$(DEVICE_LIST) DEVICE_DIR=$(BUILD)/devices \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
+	@for name in $$(awk 'NF && $$1 !~ /^#/ {print $$1}' $(DEVICE_LIST)); do \
+	  test -s $(BUILD)/devices/$$name.gds || { echo "make devices: Magic wrote no cell for $$name ($(BUILD)/devices/$$name.gds)" >&2; exit 1; }; \
+	done
 
 # Placed and wired block
 layout: devices
+	rm -f $(LAYOUT) $(LAYOUT:.gds=_partial.gds)
 	mkdir -p $(BUILD)/gds
-	DEVICE_DIR=$(BUILD)/devices OUTPUT=$(LAYOUT) $(KLAYOUT_PYTHON) layout/track_hold.py
+	DEVICE_LIST=$(DEVICE_LIST) DEVICE_DIR=$(BUILD)/devices OUTPUT=$(LAYOUT) $(KLAYOUT_PYTHON) layout/track_hold.py
 
 build: netlist layout
 
