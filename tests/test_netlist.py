@@ -80,3 +80,45 @@ def test_drawn_schematic_holds_the_sizes():
     text = schematic.read_text()
     sized, _ = sized_schematic(text, load_design(DESIGN), "xschem/track_hold.sch")
     assert sized == text, "run python3 -m emmfit.netlist design/track_hold_20m.toml --resize-drawn"
+
+
+def old_views(out):
+    out.mkdir(parents=True, exist_ok=True)
+    for name in ("track_hold.spice", "track_hold.sch"):
+        (out / name).write_text("* view of an earlier run\n")
+
+
+def test_failed_netlist_removes_the_old_views(tmp_path):
+    extra = tmp_path / "track_hold_20m.toml"
+    extra.write_text(DESIGN.read_text() + '\n[device.M9]\nmodel = "nfet_01v8"\nfinger_width = 2.0\nfingers = 1\nlength = 0.15\nwell = "vss"\n')
+    out = tmp_path / "out"
+    old_views(out)
+    result = run_netlister(extra, out)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert not (out / "track_hold.spice").exists()
+    assert not (out / "track_hold.sch").exists()
+
+
+def test_make_netlist_of_a_garbled_design_removes_the_old_views(tmp_path):
+    garbled = tmp_path / "track_hold_20m.toml"
+    garbled.write_text(DESIGN.read_text().replace("[device.M8]", "[device.M8"))
+    build = tmp_path / "build"
+    old_views(build)
+    result = subprocess.run(["make", "--no-print-directory", "netlist", f"DESIGN={garbled}", f"BUILD={build}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "not valid TOML" in result.stderr
+    assert not (build / "track_hold.spice").exists()
+    assert not (build / "track_hold.sch").exists()
+
+
+def test_resize_of_a_missing_schematic_fails_without_traceback(tmp_path):
+    absent = tmp_path / "nonexistent.sch"
+    result = subprocess.run([sys.executable, "-m", "emmfit.netlist", str(DESIGN), "--resize-drawn", "--schematic", str(absent)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert f"{absent}: file not found" in result.stderr
+    assert "Traceback" not in result.stderr
