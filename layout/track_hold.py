@@ -7,7 +7,10 @@ import sys
 import klayout.db as db
 
 DEVICE_DIR = os.environ.get("DEVICE_DIR", "build/track_hold_20m/devices")
+DEVICE_LIST = os.environ.get("DEVICE_LIST", "build/track_hold_20m/devices.txt")
 OUTPUT = os.environ.get("OUTPUT", "build/track_hold_20m/gds/track_hold.gds")
+# An unfinished layout is written only on request, and never where the flow reads its layout
+PARTIAL_OUTPUT = os.environ.get("PARTIAL_OUTPUT")
 TOP = "track_hold"
 CELL_PREFIX = "track_hold_"
 
@@ -46,6 +49,11 @@ CAPACITORS = {
     "CC_RISE": ("vout", "phib"),
     "CC_FALL": ("vout", "phi"),
 }
+
+# Models by place: a device in an n-well is a pfet, any other transistor an nfet
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # Placement: device, centre x and y in um, orientation, source side
 # The source side puts the source strip on the left (L) or right (R) after orientation.
@@ -244,14 +252,15 @@ class Grid:
     def node(self, x, y):
         return round((x - self.x0) / GRID), round((y - self.y0) / GRID)
 
-    def obstacle(self, layer, box, net):
-        self.obstacles[layer].append((box, net))
+    def obstacle(self, layer, box, net, owner):
+        # The owner names the shape in routing errors
+        self.obstacles[layer].append((box, net, owner))
         self.static = None
 
     def _buckets(self, layer):
         buckets = {}
         reach = PAD // 2 + SPACE
-        for box, net in self.obstacles[layer]:
+        for box, net, _ in self.obstacles[layer]:
             i1, j1 = self.node(box.left - reach, box.bottom - reach)
             i2, j2 = self.node(box.right + reach, box.top + reach)
             for i in range(i1 - 1, i2 + 2):
@@ -337,17 +346,30 @@ class Grid:
                     return False
         return True
 
-    def access(self, layer, boxes, net):
-        nodes = []
+    def nodes_inside(self, boxes):
+        # Grid nodes that lie on a terminal's boxes, with their points
         for box in boxes:
             i1, j1 = self.node(box.left, box.bottom)
             i2, j2 = self.node(box.right, box.top)
             for i in range(i1 - 1, i2 + 2):
                 for j in range(j1 - 1, j2 + 2):
                     x, y = self.point(i, j)
-                    if inside(box, x, y) and self.static_open(layer, i, j, net):
-                        nodes.append((layer, i, j))
-        return nodes
+                    if inside(box, x, y):
+                        yield i, j, x, y
+
+    def blockers(self, layer, boxes, net):
+        # Owners of the shapes of other nets that close the grid nodes on a terminal
+        reach = PAD // 2 + SPACE
+        owners = []
+        for _, _, x, y in self.nodes_inside(boxes):
+            keep = db.Box(x - reach, y - reach, x + reach, y + reach)
+            for other, other_net, owner in self.obstacles[layer]:
+                if other_net != net and other.overlaps(keep) and owner not in owners:
+                    owners.append(owner)
+        return owners
+
+    def access(self, layer, boxes, net):
+        return [(layer, i, j) for i, j, _, _ in self.nodes_inside(boxes) if self.static_open(layer, i, j, net)]
 
 
 def find_path(grid, net, sources, targets, apart):
@@ -403,11 +425,16 @@ def find_path(grid, net, sources, targets, apart):
     return None
 
 
-def route_net(grid, net, terminals, apart):
+def route_net(grid, net, terminals, apart, shapes=None):
     # Grow a tree from the first terminal to the nearest of the others
     for name, nodes in terminals:
         if not nodes:
-            raise RouteError(f"{net}: terminal {name} has no open grid node")
+            message = f"{net}: terminal {name} has no open grid node"
+            if shapes and name in shapes:
+                owners = grid.blockers(*shapes[name], net)
+                if owners:
+                    message += f"; it is closed by {'; '.join(owners)}"
+            raise RouteError(message)
     pending = list(terminals)
     tree = set(pending[0][1])
     pending = pending[1:]
@@ -456,7 +483,7 @@ def draw_routes(lay, grid):
 
     # Close gaps under the spacing rule between pieces of one net
     for layer in grid.LAYERS:
-        for box, net in grid.obstacles[layer]:
+        for box, net, _ in grid.obstacles[layer]:
             if (layer, net) in metal:
                 metal[(layer, net)].insert(box)
     for (layer, net), shapes in metal.items():
@@ -549,15 +576,50 @@ def draw_deep_well(lay, grid, placed):
         sys.exit("track_hold.py: isolated p-wells overlap; move their devices apart")
     deep = holes.bbox().enlarged(um(NWELL_INSIDE), um(NWELL_INSIDE))
     outer = deep.enlarged(um(NWELL_OUTSIDE), um(NWELL_OUTSIDE))
+    setters = well_side_setters(placed)
+    check_deep_well_clear(placed, outer, setters)
     lay.add("dnwell", deep)
     lay.top.shapes(lay.index["nwell"]).insert(db.Region(outer) - holes)
     centre = holes.bbox().enlarged(um(NWELL_INSIDE), um(NWELL_INSIDE))
-    ring = draw_tap_ring(lay, grid, centre, "vdd")
+    owners = [f"the {side} side of the deep n-well tap ring (set by {' and '.join(setters[side])})"
+              for side in ("bottom", "top", "left", "right")]
+    ring = draw_tap_ring(lay, grid, centre, "vdd", owners)
     return {"deep": deep, "outer": outer, "taps": ring}
 
 
-def draw_tap_ring(lay, grid, box, net):
-    # Draw an n+ tap ring on the box outline with contacts on every side
+def well_side_setters(placed):
+    # The devices of the isolated p-wells whose boxes set each side of the deep n-well
+    inner = [name for _, devices in ISOLATED_WELLS for name in devices]
+    edges = {
+        "bottom": lambda box: -box.bottom, "top": lambda box: box.top,
+        "left": lambda box: -box.left, "right": lambda box: box.right,
+    }
+    setters = {}
+    for side, edge in edges.items():
+        extreme = max(edge(placed[name]["bbox"]) for name in inner)
+        setters[side] = [name for name in inner if edge(placed[name]["bbox"]) == extreme]
+    return setters
+
+
+def check_deep_well_clear(placed, outer, setters):
+    # No device outside the deep n-well may reach into it or its n-well ring
+    inner = {name for _, devices in ISOLATED_WELLS for name in devices}
+    for name, item in placed.items():
+        box = item["bbox"]
+        if name in inner or not box.overlaps(outer):
+            continue
+        sides = [side for side, beyond in (("bottom", box.bottom < outer.bottom), ("top", box.top > outer.top),
+                                           ("left", box.left < outer.left), ("right", box.right > outer.right))
+                 if beyond] or ["bottom", "top", "left", "right"]
+        causes = sorted({device for side in sides for device in setters[side]})
+        sys.exit(f"track_hold.py: {name} overlaps the deep n-well and its n-well ring "
+                 f"({outer.to_dtype(0.001)} um), whose {' and '.join(sides)} "
+                 f"{'side' if len(sides) == 1 else 'sides'} {' and '.join(causes)} "
+                 f"{'sets' if len(causes) == 1 else 'set'}; move or shrink {' or '.join(causes)}, or move {name}")
+
+
+def draw_tap_ring(lay, grid, box, net, owners):
+    # Draw an n+ tap ring on the box outline with contacts on every side; owners name the sides
     metals = []
     sides = [
         db.Box(box.left, box.bottom, box.right, box.bottom),
@@ -565,14 +627,14 @@ def draw_tap_ring(lay, grid, box, net):
         db.Box(box.left, box.bottom, box.left, box.top),
         db.Box(box.right, box.bottom, box.right, box.top),
     ]
-    for side in sides:
+    for side, owner in zip(sides, owners):
         tap = side.enlarged(205, 205)
         lay.add("tap", tap)
         lay.add("nsdm", tap.enlarged(125, 125))
         lay.add("li", side.enlarged(165, 165))
         metal = side.enlarged(145, 145)
         lay.add("m1", metal)
-        grid.obstacle("m1", metal, net)
+        grid.obstacle("m1", metal, net, owner)
         metals.append(metal)
         horizontal = side.height() == 0
         length = side.width() if horizontal else side.height()
@@ -665,7 +727,7 @@ def draw_bottom_contacts(lay, grid, capacitors):
         lay.add("via2", square(x, y, 200))
         pad = square(x, y, PORT_PAD)
         lay.add("m2", pad)
-        grid.obstacle("m2", pad, bottom_net)
+        grid.obstacle("m2", pad, bottom_net, f"the bottom plate contact of {name}")
         terminals.append((f"{name}.c1", bottom_net, "m2", [pad]))
     return terminals
 
@@ -681,7 +743,7 @@ def draw_top_stacks(lay, grid, capacitors):
         lay.add("m4", square(cx, cy, 1000))
         pad = square(cx, cy, PORT_PAD)
         lay.add("m2", pad)
-        grid.obstacle("m2", pad, net)
+        grid.obstacle("m2", pad, net, f"the {net} top plate stack of {', '.join(names)}")
         terminals.append((f"{net}.stack", net, "m2", [pad]))
         for name in names:
             draw_m4_link(lay, capacitors[name]["top"], cx, cy)
@@ -705,7 +767,7 @@ def draw_ports(lay, grid):
         cx, cy = grid.point(i, j)
         pad = square(cx, cy, PORT_PAD)
         lay.add("m2", pad)
-        grid.obstacle("m2", pad, name)
+        grid.obstacle("m2", pad, name, f"port {name}")
         lay.top.shapes(lay.index["m2_label"]).insert(db.Text(name, db.Trans(cx, cy)))
         terminals.append((f"port {name}", name, "m2", [pad]))
     return terminals
@@ -719,12 +781,77 @@ def draw_vout_port(lay, grid, right):
     lay.top.shapes(lay.index["m4_label"]).insert(db.Text("vout", db.Trans(right - 300, y)))
 
 
+# Device list
+def expected_model(name):
+    if name in CAPACITORS:
+        return MIM
+    if any(name in devices for _, devices, _ in NWELLS):
+        return PFET
+    return NFET
+
+
+def read_device_list(path):
+    # Name and model of each device of emmfit.design --tcl: name, model, width, length, fingers a line
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        sys.exit(f"track_hold.py: cannot read the device list {path} ({error.strerror}); "
+                 "set DEVICE_LIST to the output of emmfit.design --tcl")
+    models = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 5:
+            sys.exit(f"track_hold.py: {path}:{number}: expected name, model, width, length, fingers")
+        name, model = fields[0], fields[1]
+        if name in models:
+            sys.exit(f"track_hold.py: {path}: {name} is listed twice")
+        models[name] = model
+    return models
+
+
+def check_device_list(models, path):
+    # Every placed device must be listed with the model of its place, and every listed device placed
+    problems = []
+    placed = [entry[0] for entry in PLACEMENT + CAP_PLACEMENT]
+    for name in placed:
+        if name not in models:
+            problems.append(f"{name} has a place in layout/track_hold.py but is not in the device list {path} "
+                            "(is it gone from the size file?)")
+        elif models[name] != expected_model(name):
+            problems.append(f"{name} is a {models[name]} in {path}, but its place in layout/track_hold.py "
+                            f"takes a {expected_model(name)}")
+    for name in models:
+        if name not in placed:
+            problems.append(f"{name} is in the device list {path} but has no place in layout/track_hold.py "
+                            "(is it missing from the schematic?)")
+    if problems:
+        sys.exit("track_hold.py: " + "\ntrack_hold.py: ".join(problems))
+
+
+def remove(path):
+    try:
+        os.remove(path)
+    except FileNotFoundError:
+        pass
+
+
 def main():
+    # No old layout stays in place while this one is built, or when it fails
+    temporary = OUTPUT + ".tmp"
+    remove(OUTPUT)
+    remove(temporary)
+    if PARTIAL_OUTPUT and os.path.abspath(PARTIAL_OUTPUT) == os.path.abspath(OUTPUT):
+        sys.exit("track_hold.py: PARTIAL_OUTPUT must differ from OUTPUT")
+
     lay = Layout()
     placed = {entry[0] for entry in PLACEMENT + CAP_PLACEMENT}
     missing = sorted((set(TRANSISTORS) | set(CAPACITORS)) - placed)
     if missing:
         sys.exit(f"track_hold.py: no placement for {', '.join(missing)}")
+    check_device_list(read_device_list(DEVICE_LIST), DEVICE_LIST)
 
     # Place capacitors and transistors
     capacitors = place_capacitors(lay)
@@ -748,7 +875,7 @@ def main():
         for name, net, boxes in item["terminals"]:
             terminals.append((name, net, "m1", boxes))
             for box in boxes:
-                grid.obstacle("m1", box, net)
+                grid.obstacle("m1", box, net, name)
     terminals += draw_bottom_contacts(lay, grid, capacitors)
     terminals += draw_top_stacks(lay, grid, capacitors)
     terminals += draw_ports(lay, grid)
@@ -757,6 +884,7 @@ def main():
     # Route every net
     grid.build()
     access = {}
+    shapes = {name: (layer, boxes) for name, _, layer, boxes in terminals}
     for name, net, layer, boxes in terminals:
         access[name] = grid.access(layer, boxes, net)
         grid.reserve(access[name], net)
@@ -766,22 +894,31 @@ def main():
         apart = [(other, radius) for (a, other), radius in KEEP_APART.items() if a == net]
         apart += [(a, radius) for (a, other), radius in KEEP_APART.items() if other == net]
         try:
-            route_net(grid, net, pins, apart)
+            route_net(grid, net, pins, apart, shapes)
         except RouteError as error:
             failure = error
             break
     draw_routes(lay, grid)
     widen_small_pads(lay, grid, terminals, access)
 
-    # Write, or keep the partial layout for a look when a net failed
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    if failure:
-        partial = OUTPUT.replace(".gds", "_partial.gds")
-        lay.layout.write(partial)
-        sys.exit(f"track_hold.py: {failure}; partial layout in {partial}")
+    # Write under a temporary name and rename, so that OUTPUT is either whole or absent
     options = db.SaveLayoutOptions()
+    options.format = "GDS2"
     options.gds2_libname = TOP
-    lay.layout.write(OUTPUT, options)
+    if failure:
+        if not PARTIAL_OUTPUT:
+            sys.exit(f"track_hold.py: {failure}; no layout written "
+                     "(set PARTIAL_OUTPUT to a file name to write the unfinished one for a look)")
+        os.makedirs(os.path.dirname(os.path.abspath(PARTIAL_OUTPUT)), exist_ok=True)
+        lay.layout.write(PARTIAL_OUTPUT, options)
+        sys.exit(f"track_hold.py: {failure}; no layout written, unfinished layout in {PARTIAL_OUTPUT}")
+    os.makedirs(os.path.dirname(os.path.abspath(OUTPUT)), exist_ok=True)
+    try:
+        lay.layout.write(temporary, options)
+        os.replace(temporary, OUTPUT)
+    except BaseException:
+        remove(temporary)
+        raise
     box = lay.top.dbbox()
     print(f"track_hold.py: wrote {OUTPUT}, {box.width():.2f} x {box.height():.2f} um, "
           f"{box.width() * box.height():.0f} um2")
