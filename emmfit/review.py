@@ -47,10 +47,16 @@ def run_case(deck, corner, netlist, folder, extra=()):
     body = deck.read_text().splitlines()
     text = body[0] + "\n" + header(*corner) + with_extra_lines(netlist.read_text(), list(extra)) + "\n".join(body[1:]) + "\n"
     (folder / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
-        raise ReviewError(f"ngspice failed in {folder}, see run.log")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ReviewError(f"ngspice took more than {NGSPICE_TIMEOUT} s on {deck}, see {folder}") from None
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or "Error" in log:
+        errors = [line.strip() for line in log.splitlines() if "Error" in line]
+        reason = errors[0] if errors else f"exit status {result.returncode}"
+        raise ReviewError(f"ngspice failed on {deck} ({reason}), see {folder / 'run.log'}")
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line.strip())

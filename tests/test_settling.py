@@ -20,10 +20,9 @@ def exponential(start, end, initial, target, tau):
     return time, vout
 
 
-def bench_record(tau_up, tau_down):
-    """Two track phases, up from 0.3 V then down from 1.5 V, each an exponential."""
+def bench_record(phases):
+    """One period for each (initial, target, tau), with the track phase an exponential from initial."""
     time, clock, source, vout = [], [], [], []
-    phases = [(0.3, 1.5, tau_up), (1.5, 0.3, tau_down)]
     half = round(PERIOD / 2 / STEP_S)
     for index, (initial, target, tau) in enumerate(phases):
         offset = index * PERIOD
@@ -32,17 +31,14 @@ def bench_record(tau_up, tau_down):
             t = offset + point * STEP_S
             time.append(t)
             source.append(initial if point < half // 2 else target)
-            if point < half:
-                clock.append(0.0)
-                vout.append(initial)
-            else:
-                clock.append(VDD)
-                vout.append(target + (initial - target) * math.exp(-(t - start) / tau))
-    time.append(2 * PERIOD)
-    clock.append(0.0)
-    source.append(0.3)
-    vout.append(vout[-1])
+            clock.append(VDD if half <= point < 2 * half - 1 else 0.0)
+            vout.append(initial if point < half else target + (initial - target) * math.exp(-(t - start) / tau))
     return {"time": time, "v(clk)": clock, "v(src)": source, "v(vout)": vout}
+
+
+def up_down(tau_up, tau_down):
+    """Two track phases, up from 0.3 V then down from 1.5 V."""
+    return bench_record([(0.3, 1.5, tau_up), (1.5, 0.3, tau_down)])
 
 
 def test_exponential_against_hand_calculation():
@@ -85,25 +81,83 @@ def test_no_decay_fails():
 
 
 def test_worst_step_is_picked_up_slower():
-    worst, steps = measure(bench_record(2e-9, 1e-9), VDD)
+    worst, steps = measure(up_down(2e-9, 1e-9), VDD)
     assert worst == pytest.approx(math.log(1000) * 2e-9, abs=3 * STEP_S)
     assert len(steps) == 2
 
 
 def test_worst_step_is_picked_down_slower():
-    worst, _ = measure(bench_record(1e-9, 2e-9), VDD)
+    worst, _ = measure(up_down(1e-9, 2e-9), VDD)
     assert worst == pytest.approx(math.log(1000) * 2e-9, abs=3 * STEP_S)
 
 
-def test_one_direction_only_fails():
-    record = bench_record(1e-9, 1e-9)
+def test_constant_input_fails():
+    record = up_down(1e-9, 1e-9)
     record["v(src)"] = [1.5 for _ in record["v(src)"]]
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="never steps"):
         measure(record, VDD)
 
 
+@pytest.mark.parametrize("phases", [
+    [(0.3, 1.5, 1e-9), (0.3, 1.5, 1e-9)],
+    [(0.3, 1.5, 1e-9), (1.5, 1.3, 1e-9)],
+], ids=["two_up", "up_and_small_down"])
+def test_one_direction_only_fails(phases):
+    with pytest.raises(MeasurementError, match="lacks a full-scale step in each direction"):
+        measure(bench_record(phases), VDD)
+
+
+def test_small_slow_step_is_left_out():
+    worst, steps = measure(bench_record([(0.3, 1.5, 1e-9), (1.5, 0.3, 1e-9), (0.3, 0.5, 3e-9)]), VDD)
+    assert len(steps) == 2
+    assert worst == pytest.approx(math.log(1000) * 1e-9, abs=3 * STEP_S)
+
+
+@pytest.mark.parametrize("factor, counted", [(0.99, False), (1.01, True)])
+def test_step_near_half_of_full_scale(factor, counted):
+    size = 0.6 * factor
+    print(f"step of {size:.3f} V against a full scale of 1.2 V")
+    worst, steps = measure(bench_record([(0.3, 1.5, 1e-9), (1.5, 0.3, 1e-9), (0.3, 0.3 + size, 3e-9)]), VDD)
+    assert len(steps) == (3 if counted else 2)
+    assert worst == pytest.approx(math.log(1000) * (3e-9 if counted else 1e-9), abs=3 * STEP_S)
+
+
+def test_empty_track_phase_fails():
+    time, vout = exponential(0.0, 25e-9, 0.3, 1.5, 1e-9)
+    for start, end in ((10e-9, 10e-9), (10e-9, 9e-9)):
+        with pytest.raises(MeasurementError, match="track phase from .* is empty"):
+            settling_time(time, vout, 1.5, start, end, 1.2e-3)
+
+
+def test_too_few_points_in_track_phase():
+    time, vout = exponential(0.0, 25e-9, 0.3, 1.5, 1e-9)
+    with pytest.raises(MeasurementError, match="only 3 points in the track phase"):
+        settling_time(time, vout, 1.5, 0.0, 2.5 * STEP_S, 1.2e-3)
+    seconds, extrapolated = settling_time(time, vout, 1.5, 0.0, 3.5 * STEP_S, 1.2e-3)
+    assert extrapolated and seconds == pytest.approx(math.log(1000) * 1e-9, rel=0.01)
+
+
+def test_too_few_points_to_extrapolate():
+    time = [0.0, 5e-9, 10e-9, 15e-9, 20e-9, 22.1e-9, 23.5e-9, 25e-9]
+    vout = [1.5 - 1.2 * math.exp(-t / 5e-9) for t in time]
+    seconds, extrapolated = settling_time(time, vout, 1.5, 0.0, 25e-9, 1.2e-3)
+    assert extrapolated and seconds == pytest.approx(math.log(1000) * 5e-9, rel=0.01)
+    del time[5], vout[5]
+    with pytest.raises(MeasurementError, match="too few points to extrapolate"):
+        settling_time(time, vout, 1.5, 0.0, 25e-9, 1.2e-3)
+
+
+def test_no_whole_track_phase_fails():
+    record = up_down(1e-9, 1e-9)
+    count = len(record["time"])
+    for clock in ([0.0] * count, [0.0] * (count // 4) + [VDD] * (count - count // 4)):
+        record["v(clk)"] = clock
+        with pytest.raises(MeasurementError, match="no whole track phase"):
+            measure(record, VDD)
+
+
 def test_missing_vector_fails():
-    record = bench_record(1e-9, 1e-9)
+    record = up_down(1e-9, 1e-9)
     del record["v(vout)"]
     with pytest.raises(MeasurementError, match=r"v\(vout\) is missing"):
         measure(record, VDD)
@@ -129,7 +183,7 @@ def test_missing_file_fails_the_command(tmp_path, capsys):
 
 
 def test_command_prints_figure(tmp_path, capsys):
-    record = bench_record(1e-9, 1.5e-9)
+    record = up_down(1e-9, 1.5e-9)
     path = tmp_path / "settling.dat"
     names = ["time", "v(clk)", "v(src)", "v(vout)"]
     rows = zip(*(record[name] for name in names))
