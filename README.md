@@ -26,9 +26,9 @@ Magic's sky130 device generators draw every transistor with its guard ring and e
 
 ## Using it
 
-You need a machine with the sky130A kit under `$PDK_ROOT`, and these tools on the PATH: ngspice 45, xschem, Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`), GNU make and patch, Python 3.11 with numpy, scipy, matplotlib and pytest, and the sign-off command `signoff`, which this project needs and does not ship.
+You need a machine with the sky130A kit under `$PDK_ROOT`, and these tools on the PATH: ngspice 45, xschem, Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`), GNU make and patch, Python 3.11 with pytest, and the sign-off command `signoff`, which this project needs and does not ship. Emmfit itself imports nothing outside Python's standard library yet, and each package is added here when a module first imports it.
 
-Build every view from source and sign off the block:
+Build every view from source and run sign-off on the block:
 
     make
 
@@ -36,11 +36,13 @@ Run the unit tests:
 
     make test
 
-`make` reads the chip and size files, writes the schematic netlist with xschem, generates the devices with Magic, places and wires them with KLayout, and runs `signoff run signoff/track_hold_20m.toml`. Only a last line of SIGNOFF PASS from `signoff` means that the block is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints. Other targets build single steps: `make check` (reads the chip and size files), `make netlist`, `make devices`, `make layout` and `make png`.
+`make` reads the chip and size files, writes the schematic netlist with xschem, generates the devices with Magic, places and wires them with KLayout, and runs `signoff run signoff/track_hold_20m.toml`. Only a last line of SIGNOFF PASS from `signoff` means that the block is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, and `make` then still exits with 0. Until every row of `signoff/pending` is met, `make` ends in SIGNOFF OPEN, so the block is not signed off yet. Other targets build single steps: `make check` (reads the chip and size files), `make netlist`, `make devices`, `make layout` and `make png`.
 
-The short cases of the design review run on the schematic netlist at one corner, for example `python3 -m emmfit.review benches/review/boost_spread.sp --corner ss,1.62,-40,high,high`. After a change of the size file, `python3 -m emmfit.netlist design/track_hold_20m.toml --resize-drawn` writes the new sizes into the drawn schematic.
+The short cases of the design review run on the schematic netlist at one corner. Write the netlist with `make netlist` first, then run for example `python3 -m emmfit.review benches/review/boost_spread.sp --corner ss,1.62,-40,high,high`. After a change of the size file, `python3 -m emmfit.netlist design/track_hold_20m.toml --resize-drawn` writes the new sizes into the drawn schematic.
 
-A missing or garbled chip or size file, or a missing key, stops `make` with a message that names the file and the key.
+A missing or garbled chip or size file, or a missing key, stops `make` with a message that names the file and the key. So does a size that the kit can't draw. Every finger width, length and capacitor side is held to the least and greatest value that Magic's device generators in the kit take for its model, and to the 5 nm manufacturing grid of the kit's DRC deck. `make check` also stops unless the corners of the chip file equal those of the specification's table, `signoff/track_hold_20m.limits.toml`, in name, process, supply, temperature and the R and C corners.
+
+Each step removes its output before it starts, so a failed step leaves no view of an earlier run for the next step to use. A failed `make netlist` leaves no netlist behind.
 
 ## Results
 
