@@ -64,21 +64,21 @@ def test_divider_against_hand_calculation(tmp_path):
     assert figures["tap"] == pytest.approx(1.8 * 3 / 4, rel=1e-6)
 
 
-def test_deck_that_fails_is_an_error(tmp_path):
+def run_deck(tmp_path, name, lines):
     netlist = tmp_path / "block.spice"
     netlist.write_text(NETLIST)
-    deck = tmp_path / "broken.sp"
-    deck.write_text("* broken\nV1 a 0 {vdd}\nX1 a b nosuchblock\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+    deck = tmp_path / f"{name}.sp"
+    deck.write_text(f"* {name}\nV1 a 0 {{vdd}}\n{lines}\n.control\nset num_threads=1\nop\n.endc\n.end\n")
+    return run_case(deck, ("tt", 1.8, 27, "nom", "nom"), netlist, tmp_path / "run")
+
+
+def test_deck_that_fails_is_an_error(tmp_path):
     with pytest.raises(ReviewError, match=r"ngspice failed on \S*broken\.sp \(Error: unknown subckt: x1 a b nosuchblock\)"):
-        run_case(deck, ("tt", 1.8, 27, "nom", "nom"), netlist, tmp_path / "run")
+        run_deck(tmp_path, "broken", "X1 a b nosuchblock")
 
 
 def test_deck_that_runs_too_long_is_an_error(tmp_path, monkeypatch):
     from emmfit import review
     monkeypatch.setattr(review, "NGSPICE_TIMEOUT", 0.001)
-    netlist = tmp_path / "block.spice"
-    netlist.write_text(NETLIST)
-    deck = tmp_path / "long.sp"
-    deck.write_text("* long\nV1 a 0 {vdd}\nX1 a 0 block\n.control\nset num_threads=1\nop\n.endc\n.end\n")
     with pytest.raises(ReviewError, match=r"ngspice took more than 0.001 s on \S*long\.sp"):
-        run_case(deck, ("tt", 1.8, 27, "nom", "nom"), netlist, tmp_path / "run")
+        run_deck(tmp_path, "long", "X1 a 0 block")
