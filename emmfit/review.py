@@ -1,6 +1,7 @@
 """Short runs of the review cases at one corner."""
 
 import argparse
+import math
 import re
 import shutil
 import subprocess
@@ -9,7 +10,7 @@ from pathlib import Path
 
 from emmfit.corners import CornerError, header
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 NGSPICE_TIMEOUT = 600
 
 
@@ -60,8 +61,16 @@ def run_case(deck, corner, netlist, folder, extra=()):
     figures = {}
     for line in result.stdout.splitlines():
         match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise ReviewError(f"{deck}: figure {name} is {text!r}, not a finite number, see {folder / 'run.log'}")
+        figures[name] = value
     return figures
 
 

@@ -82,3 +82,14 @@ def test_deck_that_runs_too_long_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setattr(review, "NGSPICE_TIMEOUT", 0.001)
     with pytest.raises(ReviewError, match=r"ngspice took more than 0.001 s on \S*long\.sp"):
         run_deck(tmp_path, "long", "X1 a 0 block")
+
+
+@pytest.mark.parametrize("value", ["nan", "failed"])
+def test_figure_that_is_no_number_is_an_error(tmp_path, value):
+    with pytest.raises(ReviewError, match=f"figure tap is '{value}', not a finite number"):
+        run_deck(tmp_path, "unmeasured", f"X1 a 0 block\n.control\necho tap = {value}\n.endc")
+
+
+def test_figure_with_trailing_words_is_read(tmp_path):
+    figures = run_deck(tmp_path, "measured", "X1 a 0 block\n.control\necho tap = 1.25e+00 at= 2.7e-01\n.endc")
+    assert figures == {"tap": 1.25}
