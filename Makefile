@@ -46,7 +46,6 @@ devices:
 
 # Placed and wired block
 layout: devices
-	rm -f $(LAYOUT) $(LAYOUT:.gds=_partial.gds)
 	mkdir -p $(BUILD)/gds
 	DEVICE_LIST=$(DEVICE_LIST) DEVICE_DIR=$(BUILD)/devices OUTPUT=$(LAYOUT) $(KLAYOUT_PYTHON) layout/track_hold.py
 

@@ -1,7 +1,6 @@
 """Model headers for one corner."""
 
-import os
-from pathlib import Path
+from emmfit.kit import kit_folder
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 LEVELS = ("low", "nom", "high")
@@ -11,16 +10,6 @@ class CornerError(Exception):
     """A corner that names no model set of the kit."""
 
 
-def continuous_models():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CornerError("PDK_ROOT is not set")
-    folder = Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous"
-    if not folder.is_dir():
-        raise CornerError(f"{folder}: the kit's model folder is missing")
-    return folder
-
-
 def header(process, vdd, temp, res="nom", cap="nom"):
     """The lines that load the kit's models at one corner, without mismatch."""
     if process not in PROCESSES:
@@ -28,7 +17,7 @@ def header(process, vdd, temp, res="nom", cap="nom"):
     for name, level in (("res", res), ("cap", cap)):
         if level not in LEVELS:
             raise CornerError(f"{name} {level!r} is not one of {', '.join(LEVELS)}")
-    folder = continuous_models()
+    folder = kit_folder("libs.tech/combined/continuous")
     files = [
         f"parameters_fet_{process}.spice",
         f"parameters_res_{res}.spice",

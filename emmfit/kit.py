@@ -17,13 +17,24 @@ class KitError(Exception):
     """A kit file that is missing or does not say what Emmfit reads from it."""
 
 
-def kit_file(relative):
+def kit_path(relative):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set")
-    path = Path(root) / KIT / relative
+    return Path(root) / KIT / relative
+
+
+def kit_file(relative):
+    path = kit_path(relative)
     if not path.is_file():
         raise KitError(f"{path}: kit file missing")
+    return path
+
+
+def kit_folder(relative):
+    path = kit_path(relative)
+    if not path.is_dir():
+        raise KitError(f"{path}: kit folder missing")
     return path
 
 

@@ -10,7 +10,7 @@ import tempfile
 from pathlib import Path
 
 from emmfit.design import DesignError, load_design
-from emmfit.kit import KitError
+from emmfit.kit import KitError, kit_file
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 XSCHEM_TIMEOUT = 300
@@ -209,16 +209,6 @@ def xschem_environment():
     return environment
 
 
-def kit_xschemrc():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise NetlistError("PDK_ROOT is not set")
-    rcfile = Path(pdk_root) / "sky130A/libs.tech/xschem/xschemrc"
-    if not rcfile.is_file():
-        raise NetlistError(f"kit xschemrc not found: {rcfile}")
-    return rcfile
-
-
 def run_xschem(schematic, folder, rcfile):
     output = Path(folder) / f"{schematic.stem}.spice"
     command = [
@@ -364,7 +354,7 @@ def netlist(design_path, out, schematic=None, symbol=None):
     for path in (copy, target):
         path.unlink(missing_ok=True)
 
-    rcfile = kit_xschemrc()
+    rcfile = kit_file("libs.tech/xschem/xschemrc")
     schematic = Path(schematic) if schematic else REPOSITORY / "xschem" / f"{design.block}.sch"
     symbol = Path(symbol) if symbol else schematic.with_suffix(".sym")
     for path in (schematic, symbol):

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from emmfit.corners import CornerError, header
+from emmfit.kit import KitError
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 NGSPICE_TIMEOUT = 600
@@ -89,7 +90,7 @@ def main(argv=None):
         figures = run_case(args.deck, corner, args.netlist, folder, args.add)
         if not figures:
             raise ReviewError(f"{args.deck} printed no figure")
-    except (ReviewError, CornerError) as error:
+    except (ReviewError, CornerError, KitError) as error:
         print(f"review: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

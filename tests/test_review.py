@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from emmfit.corners import CornerError, header
+from emmfit.kit import KitError
 from emmfit.review import ReviewError, parse_corner, run_case, with_extra_lines
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,7 +36,7 @@ def test_unknown_process_fails():
 
 def test_missing_kit_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(CornerError, match="PDK_ROOT is not set"):
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
         header("tt", 1.8, 27)
 
 
