@@ -96,27 +96,47 @@ def format_attributes(attributes):
     return "\n".join(f"{key}={value}" for key, value in attributes.items())
 
 
-def transistor_attributes(attributes, device, where):
-    """Sizes of one finger: the drain and source areas and nrd, nrs become numbers."""
-    if attributes.get("model") != device.model:
-        raise NetlistError(f"{where}: model {attributes.get('model')!r} is not {device.model} of the size file")
-    finger_width = device.finger_width
-    sizes = {
-        "name": device.name if device.fingers == 1 else f"{device.name}[{device.fingers - 1}:0]",
+def finger_sizes(finger_width, length):
+    """Sizes of one transistor finger in the form of Magic's extracted netlists."""
+    return {
+        "L": number(length),
         "W": number(finger_width),
-        "L": number(device.length),
         "nf": "1",
-        "mult": "1",
         # Keep the kit symbols' 0.29 um diffusion length for the drain and source areas
         "ad": number(finger_width * 0.29),
-        "pd": number(2 * (finger_width + 0.29)),
         "as": number(finger_width * 0.29),
+        "pd": number(2 * (finger_width + 0.29)),
         "ps": number(2 * (finger_width + 0.29)),
         # Write nrd and nrs as 0.14 / W, the kit model's default, because Magic's
         # extracted netlists leave them out and the kit symbols' 0.29 / W would
         # double the source and drain series resistance against them.
         "nrd": number(0.14 / finger_width),
         "nrs": number(0.14 / finger_width),
+        "sa": "0",
+        "sb": "0",
+        "sd": "0",
+        "mult": "1",
+    }
+
+
+def finger_line(name, nodes, model, finger_width, length):
+    """One transistor finger as xschem writes it into the schematic netlist."""
+    sizes = " ".join(f"{key}={value}" for key, value in finger_sizes(finger_width, length).items())
+    return f"X{name} {' '.join(nodes)} sky130_fd_pr__{model} {sizes} m=1"
+
+
+def transistor_attributes(attributes, device, where):
+    """Sizes of one finger: the drain and source areas and nrd, nrs become numbers."""
+    if attributes.get("model") != device.model:
+        raise NetlistError(f"{where}: model {attributes.get('model')!r} is not {device.model} of the size file")
+    finger = finger_sizes(device.finger_width, device.length)
+    sizes = {
+        "name": device.name if device.fingers == 1 else f"{device.name}[{device.fingers - 1}:0]",
+        "W": finger["W"],
+        "L": finger["L"],
+        "nf": "1",
+        "mult": "1",
+        **{key: finger[key] for key in ("ad", "pd", "as", "ps", "nrd", "nrs")},
     }
     updated = dict(sizes)
     for key, value in attributes.items():
