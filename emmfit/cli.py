@@ -3,9 +3,11 @@
 import sys
 
 from emmfit import design, netlist
+from emmfit.lut import __main__ as lut
 
 COMMANDS = {
     "check": (design.main, "read a size file, and a chip file with --chip"),
+    "lut": (lut.main, "sweep the lookup tables of the chip's corners"),
     "netlist": (netlist.main, "size the schematic and netlist it with xschem"),
 }
 

@@ -1,0 +1,1 @@
+"""Lookup tables of the kit's transistors over corners."""
