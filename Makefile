@@ -14,10 +14,23 @@ SCHEMATIC := $(BUILD)/$(BLOCK).spice
 DEVICE_LIST := $(BUILD)/devices.txt
 LAYOUT := $(BUILD)/gds/$(BLOCK).gds
 CHECK = $(PYTHON) -m emmfit.design --chip $(CHIPFILE) --limits $(LIMITS) $(DESIGN)
+TABLES := build/lut
 
-.PHONY: all check netlist devices layout build signoff png test clean
+.PHONY: all tables tables-all tables-plot check netlist devices layout build signoff png test clean
 
-all: signoff
+all: tables signoff
+
+# Lookup tables at the chip's corners, swept again only where the kit changed
+tables:
+	$(PYTHON) -m emmfit.lut --chip $(CHIPFILE) --out $(TABLES)
+
+# All five process corners at -40, 27 and 125 C, for the crossings
+tables-all:
+	$(PYTHON) -m emmfit.lut --all --out $(TABLES)
+
+# PNG plots of the chip's tables
+tables-plot:
+	$(PYTHON) -m emmfit.lut --chip $(CHIPFILE) --out $(TABLES) --plot
 
 # Read the chip, size and limits files
 check:
@@ -59,8 +72,8 @@ signoff: build
 png: layout
 	klayout -zz -r layout/snapshot.py -rd gds=$(LAYOUT) -rd png=doc/$(CHIP)_layout.png
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: tables
+	EMMFIT_LUT=$(TABLES) $(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build

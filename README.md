@@ -2,7 +2,7 @@
 
 Emmfit is a sizing tool for analog blocks on the SkyWater SKY130 process (sky130A). It sizes transistors from lookup tables swept in ngspice at every process and temperature corner. Gain stages are sized with fT as the design variable, and sampling switches by on-resistance against channel charge, each at its own worst corner. Its first block is a single-ended bootstrapped track-and-hold, which Emmfit carries from one chip to the next by resizing it, not by redrawing it.
 
-This release holds the block for the 20 MS/s chip as a first hand sizing, with its schematic, layout and sign-off. The sizing tool itself is not built yet (see [What is open](#what-is-open)).
+This release holds the block for the 20 MS/s chip as a first hand sizing, with its schematic, layout and sign-off, and the lookup tables that the sizing will read. The sizing itself is not built yet (see [What is open](#what-is-open)).
 
 ## The track-and-hold block
 
@@ -18,6 +18,10 @@ The block samples vin onto a 1 pF MIM hold capacitor through a bootstrapped NMOS
 
 The sampling switch MS and the devices that drive its bulk sit in an isolated p-well (w) that follows vin during track, so the switch's threshold does not move with the input. The pair CC_RISE and CC_FALL couples a small net charge from the clock phases onto vout at the hold edge, which cancels the part of the pedestal that does not depend on the input. The conditions of the chip are in `chips/track_hold_20m.toml`, the sizes in `design/track_hold_20m.toml`, and the specification's limits in `signoff/track_hold_20m.limits.toml`.
 
+## Lookup tables
+
+`make tables` sweeps nfet_01v8, pfet_01v8 and nfet_01v8_lvt in batch ngspice at the process and temperature of each corner of the chip file (tt at 27 C, ss at -40 C and ff at 125 C), nine tables in all, into `build/lut/DEVICE/CORNER.npz`. It sweeps a table again only where the kit's model files, the ngspice version or the axes differ from what the table records, so a second run takes a few seconds. `make tables-all` sweeps all five process corners at -40, 27 and 125 C for the crossings, and `make tables-plot` writes plots of gm/ID, fT and on-resistance into `build/lut/plots`. `make test` runs `make tables` first, because the tests of the tables read them. The axes, the interpolation and the figures found are described in `doc/tables.rst`.
+
 ## Layout
 
 Magic's sky130 device generators draw every transistor with its guard ring and every capacitor (`layout/devices.tcl`), and `layout/track_hold.py` places and wires them with klayout.db. The 1 pF hold capacitor covers the transistors on metal 3 and 4, so its bottom plate on vss shields the devices below it, and the boost capacitor and the two cancellation capacitors sit to its right. MS, MB1 and M3 share the isolated p-well w, and M7 has an isolated p-well of its own tied to n. Both p-wells lie in one deep n-well, separated by n-well and ringed by n-well tied to vdd, which keeps the gate wire g short. M2 and M4 share one n-well tied to q. The transistors are wired on li, metal 1 and metal 2, and each port is a label on metal in the top cell (vout on metal 4, the others on metal 2).
@@ -26,7 +30,7 @@ Magic's sky130 device generators draw every transistor with its guard ring and e
 
 ## Using it
 
-You need a machine with the sky130A kit under `$PDK_ROOT`, and these tools on the PATH: ngspice 45, xschem, Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`), GNU make and patch, Python 3.11 with pytest, and the sign-off command `signoff`, which this project needs and does not ship. Emmfit itself imports nothing outside Python's standard library yet, and each package is added here when a module first imports it.
+You need a machine with the sky130A kit under `$PDK_ROOT`, and these tools on the PATH: ngspice 45, xschem, Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`), GNU make and patch, Python 3.11 with NumPy, Matplotlib and pytest, and the sign-off command `signoff`, which this project needs and does not ship.
 
 Build every view from source and run sign-off on the block:
 
@@ -36,7 +40,7 @@ Run the unit tests:
 
     make test
 
-`make` reads the chip and size files, writes the schematic netlist with xschem, generates the devices with Magic, places and wires them with KLayout, and runs `signoff run signoff/track_hold_20m.toml`. Only a last line of SIGNOFF PASS from `signoff` means that the block is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, and `make` then still exits with 0. Until every row of `signoff/pending` is met, `make` ends in SIGNOFF OPEN, so the block is not signed off yet. Other targets build single steps: `make check` (reads the chip and size files), `make netlist`, `make devices`, `make layout` and `make png`.
+`make` sweeps the lookup tables, reads the chip and size files, writes the schematic netlist with xschem, generates the devices with Magic, places and wires them with KLayout, and runs `signoff run signoff/track_hold_20m.toml`. Only a last line of SIGNOFF PASS from `signoff` means that the block is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, and `make` then still exits with 0. Until every row of `signoff/pending` is met, `make` ends in SIGNOFF OPEN, so the block is not signed off yet. Other targets build single steps: `make check` (reads the chip and size files), `make netlist`, `make devices`, `make layout` and `make png`.
 
 The short cases of the design review run on the schematic netlist at one corner. Write the netlist with `make netlist` first, then run for example `python3 -m emmfit.review benches/review/boost_spread.sp --corner ss,1.62,-40,high,high`. After a change of the size file, `python3 -m emmfit.netlist design/track_hold_20m.toml --resize-drawn` writes the new sizes into the drawn schematic.
 
