@@ -89,13 +89,17 @@ def error(table_value, fresh_value):
 @pytest.mark.parametrize("device,corner", CASES, ids=IDS)
 def test_table_matches_fresh_point_at_grid_points(fresh, device, corner):
     lookup_table = fresh[device, corner]["table"]
+    worst = 0.0
     for point, figures in fresh[device, corner]["grid"]:
         for name in ("id", "gm", "ft", "cgg", "cgd"):
             value = lookup_table.lookup(name, point.length, point.vgs, point.vds, point.vsb)
+            worst = max(worst, abs(error(value, figures[name])))
             assert abs(error(value, figures[name])) < 0.01, (name, point, value, figures[name])
     for point, figures in fresh[device, corner]["ron"]:
         value = lookup_table.lookup("ron", point.length, point.vgs, vsb=point.vsb)
+        worst = max(worst, abs(error(value, figures["ron"])))
         assert abs(error(value, figures["ron"])) < 0.01, ("ron", point, value, figures["ron"])
+    print(f"{device} at {corner.name}: worst error at grid points {100 * worst:.4f} percent")
 
 
 @pytest.mark.parametrize("device,corner", CASES, ids=IDS)
@@ -104,6 +108,8 @@ def test_fingers_carry_n_times_one_finger(fresh, device, corner):
     single = dict((point.length, figures) for point, figures in fresh[device, corner]["single"])
     for point, figures in fresh[device, corner]["fingers"]:
         from_table = point.fingers * lookup_table.lookup("id", point.length, point.vgs, point.vds, point.vsb)
+        print(f"{device} at {corner.name}: {point.fingers} fingers at L = {point.length:g} um carry "
+              f"{figures['id'] / from_table:.6f} of the table's current times {point.fingers}")
         assert abs(error(from_table, figures["id"])) < 0.01, (point, from_table, figures["id"])
         assert abs(figures["id"] / single[point.length]["id"] / point.fingers - 1) < 0.01
 
@@ -134,15 +140,17 @@ def test_interpolation_in_length_between_grid_points(fresh, device, corner):
 
 def test_interpolation_in_length_in_weak_inversion(fresh):
     misses = []
+    worst = 0.0
     for device, corner in CASES:
         lookup_table = fresh[device, corner]["table"]
         for point, figures in fresh[device, corner]["weak"]:
             for name in ("ft", "id_w"):
                 value = lookup_table.lookup(name, point.length, point.vgs, point.vds, point.vsb)
+                worst = max(worst, abs(error(value, figures[name])))
                 if abs(error(value, figures[name])) >= 0.03:
                     misses.append(f"{device} {corner.name} {name} L={point.length:g} VGS={point.vgs:g}: "
                                   f"{100 * error(value, figures[name]):+.1f} percent")
-    print(f"{len(misses)} weak-inversion lookups off by 3 percent or more")
+    print(f"{len(misses)} weak-inversion lookups off by 3 percent or more, worst {100 * worst:.2f} percent")
     assert not misses, "\n".join(misses)
 
 
