@@ -38,28 +38,28 @@ Findings of the first review
    * - R5
      - Ron as 1/gds leaves out the kit's series diffusion resistance.
      - serious
-     - The schematic netlist writes nrd and nrs in the extracted form. The tables are not built yet.
-     - The table test of one finger at each corner and the predict bench. Not built yet (``emmfit:tables``, ``track_hold_20m:spec:ron_prediction*``).
+     - The schematic netlist and the table sweep write nrd and nrs in the extracted form. The tables take ron from the terminal current at VDS = 5 mV, and gm, gds, gmb, cgg and cgd are corrected for the series resistances that each sweep measures (34.16 ohm a side for a 2 um finger of nfet_01v8, 116.87 ohm for pfet_01v8).
+     - ``tests/test_tables.py::test_table_matches_fresh_point_at_grid_points`` holds id, gm, fT, cgg, cgd and ron of fresh points within 1 percent at the nine tables (worst 0.0006 percent on the tables of commit 573235a). ``tests/test_tables_second_calculation.py`` compares ron with the slope of a DC sweep through VDS = 0 and gm with a finite difference of the terminal current, and shows that the table's gm lies 4.1 percent below the instance's at L = 0.15 um. The predict bench is not built yet (``track_hold_20m:spec:ron_prediction*``).
    * - R6
      - The table sweep breaks its time budget and CI's 60 minutes.
      - serious
-     - One deck a device and corner, nine tables in CI.
-     - CI's printed sweep time. Not built yet (``emmfit:tables``).
+     - One deck a device and corner with an instance for each L on shared sources, one run folder and one ngspice thread a worker, nine tables in CI. A table is swept again only where its record differs from the present kit and code.
+     - ``.ci/run`` prints the time of ``make tables``. On a clean clone of commit 573235a on 2 cores the nine tables took 35.9 s against the budget of 4 minutes, and the whole CI run 202 s.
    * - R7
      - W = N with nf = N takes the wrong model bin in ngspice.
      - major
      - Every transistor of N fingers is an xschem instance array of N one-finger instances, and every finger width lies inside one model bin.
-     - ``tests/test_netlist.py`` checks that the netlist holds one-finger instances in the counts of the size file. The current of N fingers against one finger belongs to the tables (``emmfit:tables``).
+     - ``tests/test_netlist.py`` checks that the netlist holds one-finger instances in the counts of the size file. ``tests/test_tables.py::test_fingers_carry_n_times_one_finger`` holds 3 and 4 fingers, written by ``emmfit.netlist.finger_line``, within 1 percent of the count times the table's current at the nine tables. ``test_total_width_with_nf_takes_another_bin`` shows the failing case: W = 4 um with nf = 4 took another card and carried 0.568 of four 1 um fingers' current at tt.
    * - R8
      - The table axes stop short of the block's own biases.
      - major
      - The axes of the plan reach VSB = 1.8 V and VGS and VDS = 2.0 V.
-     - Lookups at the block's biases. Not built yet (``emmfit:tables``).
+     - ``tests/test_tables.py::test_block_biases_lie_inside_the_axes`` looks up every figure at VSB = 1.5 V, VGS = 1.95 V and VDS = 1.89 V at the nine tables, and ``test_lookup_just_past_an_axis_end_fails`` checks a lookup just past each end of each axis.
    * - R9
      - Linear interpolation of fT in L is 12 percent off between grid points.
      - major
-     - Logarithmic interpolation in L.
-     - A gain case between grid points through the predict bench. Not built yet (``emmfit:gain_sizing``).
+     - fT, ID/W, the resistances and the other positive figures are interpolated in their logarithm against the logarithm of L, through the three points of a model bin where it has three, and never across a bin edge.
+     - ``tests/test_tables.py::test_interpolation_in_length_between_grid_points`` holds fT and ID/W midway between grid lengths within 3 percent of fresh points at gm/ID of about 10 and 5, and ``test_interpolation_in_length_in_weak_inversion`` at about 20 (worst 2.68 and 2.26 percent on the tables of commit 573235a). The gain case through the predict bench is not built yet (``emmfit:gain_sizing``).
    * - R10
      - The undersized-switch fault voids the settling run instead of failing it.
      - major
