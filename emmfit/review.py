@@ -3,13 +3,12 @@
 import argparse
 import math
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from emmfit.corners import CornerError, header
 from emmfit.kit import KitError
+from emmfit.ngspice import NgspiceError, run_batch
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 NGSPICE_TIMEOUT = 600
@@ -43,24 +42,16 @@ def run_case(deck, corner, netlist, folder, extra=()):
     for path in (deck, netlist):
         if not path.is_file():
             raise ReviewError(f"{path}: file not found")
-    if shutil.which("ngspice") is None:
-        raise ReviewError("ngspice not found on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     body = deck.read_text().splitlines()
     text = body[0] + "\n" + header(*corner) + with_extra_lines(netlist.read_text(), list(extra)) + "\n".join(body[1:]) + "\n"
     (folder / "run.sp").write_text(text)
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise ReviewError(f"ngspice took more than {NGSPICE_TIMEOUT} s on {deck}, see {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or "Error" in log:
-        errors = [line.strip() for line in log.splitlines() if "Error" in line]
-        reason = errors[0] if errors else f"exit status {result.returncode}"
-        raise ReviewError(f"ngspice failed on {deck} ({reason}), see {folder / 'run.log'}")
+        printed = run_batch(folder, "run.sp", NGSPICE_TIMEOUT, source=deck)
+    except NgspiceError as error:
+        raise ReviewError(str(error)) from None
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in printed.splitlines():
         match = FIGURE.match(line.strip())
         if not match:
             continue

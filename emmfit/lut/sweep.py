@@ -19,6 +19,7 @@ from emmfit.kit import kit_file
 from emmfit.lut.raw import RawError, read_raw
 from emmfit.lut.table import TableError, load_table
 from emmfit.netlist import finger_line
+from emmfit.ngspice import NgspiceError, run_batch
 
 FORMAT = 1
 MODEL_FOLDER = Path("libs.tech/combined/continuous")
@@ -26,7 +27,7 @@ NGSPICE_TIMEOUT = 900
 TEMPERATURES = (-40, 27, 125)
 GRID = 0.005
 
-# Plan's grid of lengths, to which one point above each bin edge is added
+# Lengths in um, to which each bin edge inside and a point 5 nm above it are added
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
 VGS = tuple(round(0.025 * step, 3) for step in range(81))
 VDS_TRIODE = (0.0, 0.005)
@@ -35,7 +36,6 @@ VSB = tuple(round(0.2 * step, 3) for step in range(10))
 RON_VDS = 0.005
 
 INSTANCE_VALUES = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd", "qg", "vth", "vgs", "vds")
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "vth", "qg")
 MODEL_LINE = re.compile(r"^\s*model\s+(xf\d+):(\S+)\s*$", re.MULTILINE)
 BIN_CARD = re.compile(r"^\.model\s+(\S+)\s+[np]mos\b(.*?)(?=^\.model|\Z)", re.MULTILINE | re.DOTALL)
 
@@ -142,7 +142,7 @@ def device_bins(device, text=None):
 
 
 def length_axis(bins, lengths=LENGTHS):
-    """The plan's lengths with each bin edge inside the axis and one point a grid step above it."""
+    """The lengths with each bin edge inside the axis and one point a grid step above it."""
     outside = [value for value in lengths if not any(low <= value <= high for low, high in bins)]
     if outside:
         raise SweepError(f"no model bin holds L = {outside[0]:g} um")
@@ -397,14 +397,9 @@ def sweep_table(device_name, corner, root, version):
     folder.mkdir(parents=True)
     (folder / "sweep.sp").write_text(deck(device, corner, lengths))
     try:
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True, timeout=NGSPICE_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise SweepError(f"ngspice took more than {NGSPICE_TIMEOUT} s on {folder}/sweep.sp") from None
-    log = result.stdout + result.stderr
-    (folder / "sweep.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise SweepError(f"ngspice failed on {folder}/sweep.sp: {errors[0] if errors else f'exit status {result.returncode}'}")
+        log = run_batch(folder, "sweep.sp", NGSPICE_TIMEOUT)
+    except NgspiceError as error:
+        raise SweepError(str(error)) from None
 
     try:
         arrays, rs, rd = build_arrays(folder, device, lengths)
