@@ -132,10 +132,14 @@ def test_lookup_just_past_each_axis_end_fails(table, axis, value):
         table.lookup("id", point["l"], point["vgs"], point["vds"], point["vsb"])
 
 
-@pytest.mark.parametrize("value", [None, "1.0", math.nan, math.inf])
+@pytest.mark.parametrize("value", [None, "1.0", True, math.nan, math.inf])
 def test_bias_that_is_no_number_fails(table, value):
     with pytest.raises(TableError, match="vgs = .* is not a number"):
         table.lookup("id", 0.35, value, 1.0, 0.0)
+
+
+def test_bias_as_numpy_number(table):
+    assert table.lookup("id", 0.35, np.float32(1.0), np.int64(1), 0.9) == pytest.approx(stored("id", 0.35, 0.9, 1.0, 1.0), rel=1e-12)
 
 
 def test_unknown_figure_fails(table):

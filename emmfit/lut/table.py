@@ -2,6 +2,7 @@
 
 import json
 import math
+import numbers
 import zipfile
 from pathlib import Path
 
@@ -128,7 +129,7 @@ class Table:
 
     def check_axis(self, name, value):
         axis = self.axes[name]
-        if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
             raise TableError(f"{self.path}: {name} = {value!r} is not a number")
         if value < axis[0] - TOLERANCE or value > axis[-1] + TOLERANCE:
             raise TableError(f"{self.path}: {name} = {value:g} {UNITS[name]} is outside the table's axis, "
