@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,6 +12,7 @@ from emmfit.corners import header
 from emmfit.lut.sweep import DEVICES, Corner, table_path
 from emmfit.lut.table import load_table
 from emmfit.netlist import finger_line
+from emmfit.ngspice import NgspiceError, run_batch
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 TABLES = Path(os.environ.get("EMMFIT_LUT", REPOSITORY / "build" / "lut"))
@@ -72,12 +72,12 @@ def run(folder, text, name="fresh.sp"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = result.stdout + result.stderr
-    (folder / (name + ".log")).write_text(log)
-    assert result.returncode == 0 and not re.search(r"\berror\b", log, re.IGNORECASE), log[-2000:]
+    try:
+        printed = run_batch(folder, name, 600)
+    except NgspiceError as error:
+        pytest.fail(str(error))
     values = {}
-    for key, text_value in PRINTED.findall(result.stdout):
+    for key, text_value in PRINTED.findall(printed):
         values.setdefault(key, []).append(float(text_value))
     return values
 

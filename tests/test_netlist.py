@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from emmfit.design import load_design
+from emmfit.netlist import finger_line
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "track_hold_20m.toml"
@@ -49,6 +50,22 @@ def test_every_transistor_is_one_finger(netlist):
         assert re.search(r"\bmult=1\b", parameters)
         counts[name] += 1
     assert counts == {name: device.fingers for name, device in design.transistors.items()}
+
+
+def test_finger_line_is_what_xschem_writes(netlist):
+    """The table sweep and its tests write fingers with finger_line, so it must match the netlist."""
+    design = load_design(DESIGN)
+    checked = 0
+    for line in netlist.splitlines():
+        match = DEVICE.match(line)
+        if not match or match.group(6).startswith("cap_"):
+            continue
+        device = design.transistors[match.group(1)]
+        name = line.split()[0][1:]
+        assert line == finger_line(name, match.group(2, 3, 4, 5), device.model, device.finger_width, device.length)
+        checked += 1
+    print(f"{checked} transistor lines match finger_line")
+    assert checked == sum(device.fingers for device in design.transistors.values())
 
 
 def test_finger_widths_lie_inside_one_bin():
