@@ -4,11 +4,13 @@ import sys
 
 from emmfit import design, netlist
 from emmfit.lut import __main__ as lut
+from emmfit.sizing import __main__ as sizing
 
 COMMANDS = {
     "check": (design.main, "read a size file, and a chip file with --chip"),
     "lut": (lut.main, "sweep the lookup tables of the chip's corners"),
     "netlist": (netlist.main, "size the schematic and netlist it with xschem"),
+    "size": (sizing.main, "size the gain stages of a request file"),
 }
 
 

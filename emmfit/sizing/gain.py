@@ -1,0 +1,356 @@
+"""Gain-stage sizing with fT as the design variable."""
+
+import math
+from dataclasses import dataclass
+
+from emmfit.lut.table import TableError
+
+GRID = 0.005
+SAMPLES_PER_BIN = 7
+GOLDEN_STEPS = 30
+BISECTION_STEPS = 60
+MAX_RAISES = 12
+RAISE_OVERSHOOT = 1.001
+
+
+class SizingError(Exception):
+    """A request that no length, current or width meets, or one that can't be read."""
+
+
+@dataclass(frozen=True)
+class Request:
+    name: str
+    device: str
+    gm: float
+    ft: float
+    vds: float
+    vsb: float
+    l_min: float = None
+    l_max: float = None
+    margin_pct: float = 0.0
+    max_fingers: int = 200
+
+    @property
+    def gm_needed(self):
+        return self.gm * (1 + self.margin_pct / 100)
+
+    @property
+    def ft_needed(self):
+        return self.ft * (1 + self.margin_pct / 100)
+
+
+@dataclass(frozen=True)
+class Solution:
+    """The point of one length at which fT meets the design target."""
+    length: float
+    vgs: float
+    ft: float
+    gm_id: float
+    id_w: float
+    self_gain: float
+
+
+@dataclass(frozen=True)
+class CornerFigures:
+    corner: str
+    vgs: float
+    gm: float
+    ft: float
+    gm_id: float
+    self_gain: float
+    gm_margin_pct: float
+    ft_margin_pct: float
+
+
+@dataclass(frozen=True)
+class Sized:
+    request: Request
+    length: float
+    finger_width: float
+    fingers: int
+    fingers_at_design: int
+    current: float
+    ft_design: float
+    raises: int
+    corners: tuple
+
+    @property
+    def worst_gm_corner(self):
+        return worst_gm_corner(self.corners)
+
+    def at(self, name):
+        for figures in self.corners:
+            if figures.corner == name:
+                return figures
+        raise KeyError(name)
+
+
+def worst_gm_corner(corners):
+    """Name of the corner of least gm; the first in the specification's order wins a tie."""
+    if not corners:
+        raise SizingError("no corner to pick the worst gm from")
+    worst = corners[0]
+    for figures in corners[1:]:
+        if figures.gm < worst.gm:
+            worst = figures
+    return worst.corner
+
+
+def where(request, corner):
+    return f"case {request.name} ({request.device}) at {corner}"
+
+
+def ft_root(table, length, target, vds, vsb):
+    """VGS at which fT first reaches the target, rising from weak inversion, and the fastest fT passed."""
+    axis = [float(value) for value in table.axes["vgs"]]
+    fastest = 0.0
+    previous = None
+    for vgs in axis:
+        ft = table.lookup("ft", length, vgs, vds, vsb)
+        if ft >= target:
+            if previous is None:
+                return None, ft
+            low, high = previous, vgs
+            for _ in range(BISECTION_STEPS):
+                middle = 0.5 * (low + high)
+                if table.lookup("ft", length, middle, vds, vsb) >= target:
+                    high = middle
+                else:
+                    low = middle
+            return high, max(fastest, ft)
+        fastest = max(fastest, ft)
+        previous = vgs
+    return None, fastest
+
+
+def solve_length(table, length, target, vds, vsb):
+    """The solution at one length, or None with the fastest fT that length reaches."""
+    vgs, fastest = ft_root(table, length, target, vds, vsb)
+    if vgs is None:
+        return None, fastest
+    figures = {name: table.lookup(name, length, vgs, vds, vsb) for name in ("ft", "gm", "id", "id_w", "gm_gds")}
+    return Solution(length, vgs, figures["ft"], figures["gm"] / figures["id"], figures["id_w"], figures["gm_gds"]), fastest
+
+
+def length_bins(table, l_min=None, l_max=None):
+    """Ranges of L in um that one model card covers, cut to the request's bounds."""
+    lengths = [float(value) for value in table.axes["l"]]
+    cards = table.models_of_l
+    bins = []
+    start = 0
+    for index in range(1, len(lengths) + 1):
+        if index == len(lengths) or cards[index] != cards[start]:
+            low, high = lengths[start], lengths[index - 1]
+            if l_min is not None:
+                low = max(low, l_min)
+            if l_max is not None:
+                high = min(high, l_max)
+            if low <= high + 1e-12:
+                bins.append((low, high))
+            start = index
+    return bins
+
+
+def on_grid(length, low, high):
+    """The length on the kit's 5 nm grid, kept inside its bin."""
+    snapped = round(length / GRID) * GRID
+    if snapped < low - 1e-12:
+        snapped += GRID
+    if snapped > high + 1e-12:
+        snapped -= GRID
+    return round(snapped, 3)
+
+
+def best_length(table, request, target, corner):
+    """The length of highest self-gain at which fT meets the target, refined between table points."""
+    bins = length_bins(table, request.l_min, request.l_max)
+    if not bins:
+        raise SizingError(f"{request.name}: no length of the table lies between l_min_um and l_max_um")
+    best, best_bin, fastest, fastest_length = None, None, 0.0, None
+    samples = []
+    for low, high in bins:
+        count = 1 if high - low < GRID / 2 else SAMPLES_PER_BIN
+        points = [low * (high / low) ** (step / max(count - 1, 1)) for step in range(count)]
+        row = []
+        for length in points:
+            solution, reached = solve_length(table, length, target, request.vds, request.vsb)
+            if reached > fastest:
+                fastest, fastest_length = reached, length
+            row.append((length, solution))
+            if solution and (best is None or solution.self_gain > best.self_gain):
+                best, best_bin = solution, (low, high)
+        samples.append(((low, high), row))
+    if best is None:
+        raise SizingError(f"{where(request, corner)}: no length reaches an fT of {target:.4g} Hz; "
+                          f"the fastest point is {fastest:.4g} Hz at L = {fastest_length:g} um")
+
+    # Refine between the samples around the best one, inside its bin
+    row = next(row for bounds, row in samples if bounds == best_bin)
+    index = next(position for position, (length, _) in enumerate(row) if length == best.length)
+    low = row[max(index - 1, 0)][0]
+    high = row[min(index + 1, len(row) - 1)][0]
+
+    def gain(length):
+        solution, _ = solve_length(table, length, target, request.vds, request.vsb)
+        return (solution.self_gain if solution else -math.inf), solution
+
+    ratio = (math.sqrt(5) - 1) / 2
+    if high > low:
+        left, right = math.log(low), math.log(high)
+        inner_left = right - ratio * (right - left)
+        inner_right = left + ratio * (right - left)
+        gain_left, gain_right = gain(math.exp(inner_left))[0], gain(math.exp(inner_right))[0]
+        for _ in range(GOLDEN_STEPS):
+            if gain_left >= gain_right:
+                right, inner_right, gain_right = inner_right, inner_left, gain_left
+                inner_left = right - ratio * (right - left)
+                gain_left = gain(math.exp(inner_left))[0]
+            else:
+                left, inner_left, gain_left = inner_left, inner_right, gain_right
+                inner_right = left + ratio * (right - left)
+                gain_right = gain(math.exp(inner_right))[0]
+        refined = math.exp(0.5 * (left + right))
+    else:
+        refined = low
+
+    # Put the length on the grid and solve there again
+    candidates = {on_grid(refined, *best_bin), on_grid(best.length, *best_bin)}
+    solutions = [solution for solution in (gain(length)[1] for length in sorted(candidates)) if solution]
+    if not solutions:
+        raise SizingError(f"{where(request, corner)}: no length on the 5 nm grid near L = {refined:g} um "
+                          f"reaches an fT of {target:.4g} Hz")
+    return max(solutions, key=lambda solution: solution.self_gain)
+
+
+def bias_at_density(table, length, id_w, vds, vsb, request, corner):
+    """VGS at which one finger carries the current density, found by bisection on the rising current."""
+    axis = [float(value) for value in table.axes["vgs"]]
+    previous = None
+    for vgs in axis:
+        if table.lookup("id_w", length, vgs, vds, vsb) >= id_w:
+            if previous is None:
+                raise SizingError(f"{where(request, corner)}: {id_w:.4g} A/um flows already at VGS = {vgs:g} V, "
+                                  f"the table's lowest")
+            low, high = previous, vgs
+            for _ in range(BISECTION_STEPS):
+                middle = 0.5 * (low + high)
+                if table.lookup("id_w", length, middle, vds, vsb) >= id_w:
+                    high = middle
+                else:
+                    low = middle
+            return 0.5 * (low + high)
+        previous = vgs
+    raise SizingError(f"{where(request, corner)}: {id_w:.4g} A/um needs more than VGS = {axis[-1]:g} V, "
+                      f"the table's highest")
+
+
+def evaluate(tables, corners, request, length, fingers, id_w):
+    """Figures of the device at every corner, with the current and width held."""
+    figures = []
+    current = fingers * id_w * tables[corners[0]].finger_width
+    for corner in corners:
+        table = tables[corner]
+        vgs = bias_at_density(table, length, id_w, request.vds, request.vsb, request, corner)
+        gm = fingers * table.lookup("gm", length, vgs, request.vds, request.vsb)
+        ft = table.lookup("ft", length, vgs, request.vds, request.vsb)
+        self_gain = table.lookup("gm_gds", length, vgs, request.vds, request.vsb)
+        figures.append(CornerFigures(corner, vgs, gm, ft, gm / current, self_gain,
+                                     100 * (gm / request.gm - 1), 100 * (ft / request.ft - 1)))
+    return tuple(figures)
+
+
+def size(request, tables, corners, design_corner):
+    """Size one gain request at the design corner, then hold fT and gm at every corner."""
+    if design_corner not in corners:
+        raise SizingError(f"{request.name}: design corner {design_corner} is no corner of the specification")
+    for corner in corners:
+        if tables[corner].finger_width != tables[design_corner].finger_width:
+            raise SizingError(f"{request.name}: the tables of {request.device} have unequal finger widths")
+    design_table = tables[design_corner]
+    finger_width = design_table.finger_width
+    target = request.ft_needed
+    for raises in range(MAX_RAISES + 1):
+        try:
+            solution = best_length(design_table, request, target, design_corner)
+        except SizingError as error:
+            if raises == 0:
+                raise
+            raise SizingError(f"{error}, after {raises} raises of the fT target to hold {request.ft:.4g} Hz "
+                              f"at every corner") from None
+        except TableError as error:
+            raise SizingError(f"{where(request, design_corner)}: {error}") from None
+
+        # Fingers at the design corner, at the solution's current density
+        finger_gm = design_table.lookup("gm", solution.length, solution.vgs, request.vds, request.vsb)
+        fingers_at_design = max(1, math.ceil(request.gm_needed / finger_gm))
+        try:
+            figures = evaluate(tables, corners, request, solution.length, fingers_at_design, solution.id_w)
+        except TableError as error:
+            raise SizingError(f"{where(request, design_corner)}: {error}") from None
+
+        # Raise the fT target where some corner falls short of it
+        slowest = min(figures, key=lambda entry: entry.ft)
+        if slowest.ft < request.ft_needed * (1 - 1e-9):
+            target *= request.ft_needed / slowest.ft * RAISE_OVERSHOOT
+            if raises == MAX_RAISES:
+                raise SizingError(f"{where(request, slowest.corner)}: fT reaches only {slowest.ft:.4g} Hz against "
+                                  f"{request.ft_needed:.4g} Hz after {MAX_RAISES} raises of the target")
+            continue
+
+        # Scale current and width together until the worst-gm corner holds gm
+        worst = min(figures, key=lambda entry: entry.gm)
+        fingers = max(fingers_at_design, math.ceil(request.gm_needed / (worst.gm / fingers_at_design) * (1 - 1e-12)))
+        if fingers > request.max_fingers:
+            best_gm = worst.gm / fingers_at_design * request.max_fingers
+            raise SizingError(f"{where(request, worst.corner)}: gm needs {fingers} fingers, more than "
+                              f"max_fingers = {request.max_fingers}; the most reached is {best_gm:.4g} S "
+                              f"against {request.gm_needed:.4g} S")
+        if fingers != fingers_at_design:
+            figures = evaluate(tables, corners, request, solution.length, fingers, solution.id_w)
+        return Sized(request, solution.length, finger_width, fingers, fingers_at_design,
+                     fingers * solution.id_w * finger_width, target, raises, figures)
+
+
+def size_by_habit(request, tables, corners, design_corner, gm_id=10.0, length=0.5):
+    """The customary sizing for comparison: gm/ID of 10 at a fixed L, at the design corner alone.
+
+    Its width is not rounded to whole fingers, and its figures scale one finger's, which leaves out
+    the narrow-width effect of a device below one finger."""
+    table = tables[design_corner]
+    axis = [float(value) for value in table.axes["vgs"]][1:]
+
+    # Start at the peak of gm/ID, because the junction leakage pulls it down below weak inversion
+    def ratio(vgs):
+        return (table.lookup("gm", length, vgs, request.vds, request.vsb)
+                / table.lookup("id", length, vgs, request.vds, request.vsb))
+
+    values = [ratio(vgs) for vgs in axis]
+    peak = values.index(max(values))
+    previous = None
+    for vgs in axis[peak:]:
+        if ratio(vgs) <= gm_id:
+            if previous is None:
+                raise SizingError(f"{where(request, design_corner)}: gm/ID lies below {gm_id:g} at every VGS")
+            low, high = previous, vgs
+            for _ in range(BISECTION_STEPS):
+                middle = 0.5 * (low + high)
+                if ratio(middle) <= gm_id:
+                    high = middle
+                else:
+                    low = middle
+            break
+        previous = vgs
+    else:
+        raise SizingError(f"{where(request, design_corner)}: gm/ID stays above {gm_id:g} up to VGS = {axis[-1]:g} V")
+    vgs = 0.5 * (low + high)
+    id_w = table.lookup("id_w", length, vgs, request.vds, request.vsb)
+    finger_gm = table.lookup("gm", length, vgs, request.vds, request.vsb)
+
+    # Take the width as it comes out, a fraction of a finger where it must be, as a hand sizing does
+    fingers = request.gm_needed / finger_gm
+    try:
+        figures = evaluate(tables, corners, request, length, fingers, id_w)
+    except TableError as error:
+        raise SizingError(f"{where(request, design_corner)}: {error}") from None
+    return Sized(request, length, table.finger_width, fingers, fingers, fingers * id_w * table.finger_width,
+                 table.lookup("ft", length, vgs, request.vds, request.vsb), 0, figures)
