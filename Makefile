@@ -15,8 +15,10 @@ DEVICE_LIST := $(BUILD)/devices.txt
 LAYOUT := $(BUILD)/gds/$(BLOCK).gds
 CHECK = $(PYTHON) -m emmfit.design --chip $(CHIPFILE) --limits $(LIMITS) $(DESIGN)
 TABLES := build/lut
+GAIN_CASES := chips/gain_cases.toml
+SIZING := build/sizing
 
-.PHONY: all tables tables-all tables-plot check netlist devices layout build signoff png test clean
+.PHONY: all tables tables-all tables-plot sizes design-sizes check netlist devices layout build signoff png test clean
 
 all: tables signoff
 
@@ -31,6 +33,15 @@ tables-all:
 # PNG plots of the chip's tables
 tables-plot:
 	$(PYTHON) -m emmfit.lut --chip $(CHIPFILE) --out $(TABLES) --plot
+
+# Gain-stage cases, sized from the tables, for sign-off to hold against the committed files
+sizes: tables
+	rm -rf $(SIZING)
+	$(PYTHON) -m emmfit.sizing $(GAIN_CASES) --tables $(TABLES) --out $(SIZING)/gain_cases.toml --compare $(SIZING)/method_compare.rst
+
+# Write the committed size file and comparison table again after a change of the cases or tables
+design-sizes: tables
+	$(PYTHON) -m emmfit.sizing $(GAIN_CASES) --tables $(TABLES) --out design/gain_cases.toml --compare doc/method_compare.rst
 
 # Read the chip, size and limits files
 check:
@@ -65,7 +76,7 @@ layout: devices
 build: netlist layout
 
 # Sign-off of the extracted block
-signoff: build
+signoff: build sizes
 	signoff run signoff/$(CHIP).toml
 
 # Picture of the layout for the README
