@@ -59,7 +59,7 @@ Findings of the first review
      - Linear interpolation of fT in L is 12 percent off between grid points.
      - major
      - fT, ID/W, the resistances and the other positive figures are interpolated in their logarithm against the logarithm of L, through the three points of a model bin where it has three, and never across a bin edge.
-     - ``tests/test_tables.py::test_interpolation_in_length_between_grid_points`` holds fT and ID/W midway between grid lengths within 3 percent of fresh points at gm/ID of about 10 and 5, and ``test_interpolation_in_length_in_weak_inversion`` at about 20 (worst 2.68 and 2.26 percent on the tables of commit 573235a). The gain case through the predict bench is not built yet (``emmfit:gain_sizing``).
+     - ``tests/test_tables.py::test_interpolation_in_length_between_grid_points`` holds fT and ID/W midway between grid lengths within 3 percent of fresh points at gm/ID of about 10 and 5, and ``test_interpolation_in_length_in_weak_inversion`` at about 20 (worst 2.68 and 2.26 percent on the tables of commit 573235a). The case ``nfet_between_grid`` of ``chips/gain_cases.toml`` is sized at L = 1.25 um, midway between 1.005 and 1.5 um, and the predict bench holds it at every corner. At ss_cold_low its gm and fT lay 0.18 and 0.16 percent from ngspice in ``signoff run`` (commit b029ed4). ``tests/test_sizing_second_simulation.py`` compares its sized VGS and self-gain at ss_cold_low with a fresh point. The same test of a case at L = 0.21 um, in the two-point bin of 0.185 to 0.25 um, is a listed miss, with the table's current 3.6 percent below the fresh point.
    * - R10
      - The undersized-switch fault voids the settling run instead of failing it.
      - major
@@ -83,8 +83,8 @@ Cases of the second review
      - ``python3 -m emmfit.review benches/review/boost_spread.sp --corner ss,1.62,-40,high,high`` on the schematic netlist of the first sizing gave a spread of the boosted VGS of 29.8 mV between vin = 0.3 and 1.5 V. The same run with ``--add "Cq q vss 2f"`` gave 42.4 mV, so 2 fF of well junction on q raises the spread by 42 percent. The SFDR bench that would show the cost in dB is not built yet.
    * - S2
      - Widening a device at the same ID cannot restore gm at the worst corner in weak inversion, and the prediction rows compare only prediction with simulation.
-     - Not built yet. The pending row ``emmfit:gain_sizing`` carries the rule: raise the fT target until fT holds at every corner, then scale ID and W together, and fail when either target is missed.
-     - ``python3 -m emmfit.review benches/review/gm_corners.sp`` holds one finger of 2 um at L = 0.5 um at 5.5 uA and VDS = 0.9 V. gm was 83.0 uS (gm/ID 15.1) at tt and 70.7 uS at ff_hot_high, 0.85 of the typical value. The largest gm/ID of the same device was 26.2 at tt and 19.8 at ff_hot_high, so a device sized at gm/ID 25 at tt reaches at most 0.79 of its gm at 125 C at the same ID, whatever its width.
+     - ``emmfit size`` raises the fT target until fT holds at every corner, then scales fingers and current together at the same density until the worst-gm corner meets gm, and fails, naming the case, the corner and the best figure, when either can't be met. The predict bench prints the least margin of the simulated gm and fT over their targets, which the configuration's rows gm_target_margin and ft_target_margin hold at 0 or more.
+     - ``tests/test_sizing.py::test_hot_corner_in_weak_inversion_is_met_by_raising_the_current`` sizes 20 uS at 5 MHz on nfet_01v8. At tt it needs 14 fingers at gm/ID 22.3, and at ff_hot_high, where gm/ID is 17.4, the method gives 18 fingers and 20.9 uS. At the current of 14 fingers the largest gm/ID at ff_hot_high (18.9) gives at most 17.7 uS, whatever the width. In ``signoff run`` (commit b029ed4) the least simulated margins were 3.36 percent for gm and 3.22 percent for fT, both at ff_hot_high. ``python3 -m emmfit.review benches/review/gm_corners.sp`` holds one finger of 2 um at L = 0.5 um at 5.5 uA and VDS = 0.9 V. gm was 83.0 uS (gm/ID 15.1) at tt and 70.7 uS at ff_hot_high, 0.85 of the typical value. The largest gm/ID of the same device was 26.2 at tt and 19.8 at ff_hot_high, so a device sized at gm/ID 25 at tt reaches at most 0.79 of its gm at 125 C at the same ID, whatever its width.
    * - S3
      - The worst case for the terminal voltage is ff at 1.89 V with high C, which no corner of the configuration runs.
      - Not built yet. The pending row ``emmfit:crossings`` requires the stress, SFDR and settling benches at the crossings, including ff at 1.89 V with high R and C.

@@ -1,0 +1,67 @@
+Sizing gain stages
+==================
+
+Emmfit sizes a gain-stage transistor from two numbers that the circuit sets, its transconductance gm and its transit frequency fT, in the manner of Analog Circuit Transfer Method Across Technology Nodes via Transistor Behavior (slide Solving F_T && Max. Self-gain). The gm follows from the block's own equation (gm = 2 pi GBW CL for a single-stage amplifier), and the fT follows from the bandwidth that the node must reach, about ten times the GBW for an input pair. You give these, and Emmfit chooses gm/ID and L, because fT fixes the current density at each L and the highest self-gain picks the L. The device is then sized where its gm is lowest, not at the typical corner.
+
+The method
+----------
+
+``emmfit size chips/gain_cases.toml`` reads the lookup tables of each corner of the specification (see ``doc/tables.rst``) and sizes every case in these steps:
+
+1. At the design corner (tt), for each L, the VGS at which fT reaches the target is found by bisection, rising from weak inversion, so the root lies on the monotone part of fT(gm/ID). An L whose fastest point stays below the target has no solution.
+2. The L of highest self-gain gm/gds is taken. Each model bin of the table is sampled at seven lengths, the best sample is refined by a golden-section search with the tables' interpolation in L, and the result is put on the kit's 5 nm grid. L never crosses a bin edge, and the case may bound it (``l_min_um``, ``l_max_um``).
+3. The current density ID/W at that point is kept, and the device gets the whole number of 2 um fingers that meets the gm target. ID is the fingers' width times the density.
+4. With ID and W held, the VGS of each corner is found where the corner's table carries the same density, and gm, fT, gm/ID and the self-gain are read there. The corner of lowest gm is the worst-gm corner.
+5. Where fT falls short at some corner, the design target is raised by the shortfall and steps 1 to 4 run again, at most 12 times. Where gm falls short, fingers and current are scaled together, so the density, and with it fT and gm/ID, stay as they are, until the worst-gm corner meets the target.
+
+Widening a device at a fixed current can't restore gm. In strong inversion gm grows only as the root of W while fT falls, and in weak inversion gm/ID is capped by the temperature (26.2 at 27 C and 19.8 at 125 C for one finger of nfet_01v8), so step 5 raises the current instead. Every case is sized ``margin_pct`` above both targets (3 percent in ``chips/gain_cases.toml``) to leave room for the tables' interpolation error.
+
+A case that can't be met stops ``emmfit size`` with a message that names the case, the corner and the best figure reached, and no size file is written. This happens for an fT above the fastest point of the table (56.8 GHz for nfet_01v8 at L = 0.15 um at tt), for an fT that some corner still misses after 12 raises, and for a gm that needs more than ``max_fingers`` fingers.
+
+Cases and sizes
+---------------
+
+Each ``[[case]]`` of the request file holds these keys. The file also names the chip, whose corners are those of the specification, the design corner, and defaults for ``margin_pct`` and ``max_fingers``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - name, device
+     - case name, and nfet_01v8, pfet_01v8 or nfet_01v8_lvt
+   * - gm_s, ft_hz
+     - targets, in S and Hz
+   * - vds_v, vsb_v
+     - drain and bulk bias against the source, magnitudes for pfet_01v8
+   * - l_min_um, l_max_um
+     - optional bounds on L
+   * - margin_pct, max_fingers
+     - optional, in place of the file's defaults
+
+``design/gain_cases.toml`` is written by the command and says so in its first line. For each case it holds L, the finger count before and after step 5, ID, the raised fT target and the worst-gm corner, and at every corner VGS, gm, fT, gm/ID, the self-gain and the margin to each target in percent. ``make design-sizes`` writes it and ``doc/method_compare.rst`` again after a change of the cases or the tables. ``make sizes`` writes both into ``build/sizing``, and sign-off requires them to equal the committed files.
+
+The cases of ``chips/gain_cases.toml`` put each device in weak, moderate and strong inversion. ``ota_1mhz`` is the input pair of the reference's 1 MHz OTA (slide Design Example: 1MHz OTA), 31.4 uS into 5 pF with fT at 10 MHz. ``nfet_between_grid`` holds L to 1.25 um, midway between the table's 1.005 and 1.5 um, so that its figures come from the interpolation in L.
+
+The predict bench
+-----------------
+
+The predict bench holds every sized device against ngspice at each corner of the specification. It writes the device as its one-finger instances, biases it at the sized ID and VDS with a servo on the gate, and reads gm and the gate capacitance from a small-signal run at 1 MHz, with the kit's models of the corner that sign-off supplies. It prints the worst error of gm and of fT over the devices (``gm_error_pct``, ``ft_error_pct``, each at most 10 percent), and the least margin of the simulated gm and fT over their targets (``gm_target_margin_pct``, ``ft_target_margin_pct``, each at least 0). The prediction rows alone would pass a device that misses its targets, which the margin rows do not.
+
+In ``signoff run`` of commit b029ed4, the worst errors were 0.998 percent for gm and 0.880 percent for fT at tt (both ``ota_1mhz``, whose VSB of 0.3 V lies between table points), 1.190 and 1.037 percent at ss_cold_low (``ota_1mhz``), and 1.280 and 1.251 percent at ff_hot_high (``pfet_strong``). The least margins were 3.36 percent for gm (``pfet_weak``) and 3.22 percent for fT (``nfet_moderate``), both at ff_hot_high, the corner that sets the size of every case. The command's log of each corner, ``build/signoff/track_hold_20m/spec/predict/CORNER/command.log``, holds one line per device.
+
+By habit and by Emmfit
+----------------------
+
+The table below sizes each case twice from the same tables. By habit, the device is biased at gm/ID = 10 with L = 0.5 um at tt, and given the width that meets gm there with the same 3 percent margin, not rounded to fingers. By Emmfit, it is sized as above. Both are then evaluated at every corner at their own ID and W, and the table gives the least gm and the least fT with the corner of each. It was written by ``make design-sizes`` from the tables of this release.
+
+.. include:: method_compare.rst
+
+By habit, every case misses gm at ff_hot_high by 9.7 to 11.0 percent, because gm/ID falls with temperature at a fixed current. The strong-inversion cases miss fT by 79 to 89 percent, because L = 0.5 um is too long for them, and Emmfit spends 1.9 to 2.8 times the habit's current to reach it. The weak-inversion cases and ``ota_1mhz`` reach 363 to 846 times the fT they need and spend 1.66 to 2.04 times Emmfit's current for it. The widths of the habit's weak-inversion devices, about 0.25 um, also lie below the kit's 0.42 um, and their figures scale one 2 um finger's, so they leave out the narrow-width effect.
+
+Limits
+------
+
+- Every finger is 2 um wide, the tables' finger width. The least current at a given density is one finger's, so a small gm in strong inversion can be met with room to spare (``lvt_moderate`` has 13 percent of gm margin at its worst corner for that reason).
+- The self-gain is interpolated linearly in L, so its maximum over L tends to fall on a table length.
+- Between 0.185 and 0.25 um a model bin holds only two table lengths. At L = 0.21 um at ff_hot_high the table's current lay 3.6 percent below a fresh point at the sized VGS (``tests/test_sizing_second_simulation.py``, kept as a listed miss).

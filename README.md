@@ -2,7 +2,7 @@
 
 Emmfit is a sizing tool for analog blocks on the SkyWater SKY130 process (sky130A). It sizes transistors from lookup tables swept in ngspice at every process and temperature corner. Gain stages are sized with fT as the design variable, and sampling switches by on-resistance against channel charge, each at its own worst corner. Its first block is a single-ended bootstrapped track-and-hold, which Emmfit carries from one chip to the next by resizing it, not by redrawing it.
 
-This release holds the block for the 20 MS/s chip as a first hand sizing, with its schematic, layout and sign-off, and the lookup tables that the sizing will read. The sizing itself is not built yet (see [What is open](#what-is-open)).
+This release holds the block for the 20 MS/s chip as a first hand sizing, with its schematic, layout and sign-off, the lookup tables, and the sizing of gain stages. The sizing of the switch is not built yet (see [What is open](#what-is-open)).
 
 ## The track-and-hold block
 
@@ -22,6 +22,12 @@ The sampling switch MS and the devices that drive its bulk sit in an isolated p-
 
 `make tables` sweeps nfet_01v8, pfet_01v8 and nfet_01v8_lvt in batch ngspice at the process and temperature of each corner of the chip file (tt at 27 C, ss at -40 C and ff at 125 C), nine tables in all, into `build/lut/DEVICE/CORNER.npz`. It sweeps a table again only where the kit's model files, the ngspice version or the axes differ from what the table records, so a second run takes a few seconds. `make tables-all` sweeps all five process corners at -40, 27 and 125 C for the crossings, and `make tables-plot` writes plots of gm/ID, fT and on-resistance into `build/lut/plots`. `make test` runs `make tables` first, because the tests of the tables read them. The axes, the interpolation and the figures found are described in `doc/tables.rst`.
 
+## Sizing gain stages
+
+`emmfit size chips/gain_cases.toml` sizes each gain-stage case from its gm and fT targets. At the typical corner it finds, for each L, the gm/ID at which fT meets the target, takes the L of highest self-gain and sets the current and whole 2 um fingers. It then holds the current and width at every corner of the specification, raises the fT target until every corner meets it, and scales fingers and current together until the worst-gm corner meets gm. The sizes, with each corner's gm, fT, gm/ID, self-gain, VGS and margins, go to `design/gain_cases.toml`, which is generated. A case that can't be met stops the command with the case, the corner and the best figure. The method, and a comparison with a sizing by habit (gm/ID of 10 at L = 0.5 um at tt), are in `doc/method.rst`.
+
+Until the hold buffer is built, the cases of `chips/gain_cases.toml` are the gain-stage devices of the predict bench, which holds Emmfit's gm and fT of each against a fresh ngspice operating point at every corner.
+
 ## Layout
 
 Magic's sky130 device generators draw every transistor with its guard ring and every capacitor (`layout/devices.tcl`), and `layout/track_hold.py` places and wires them with klayout.db. The 1 pF hold capacitor covers the transistors on metal 3 and 4, so its bottom plate on vss shields the devices below it, and the boost capacitor and the two cancellation capacitors sit to its right. MS, MB1 and M3 share the isolated p-well w, and M7 has an isolated p-well of its own tied to n. Both p-wells lie in one deep n-well, separated by n-well and ringed by n-well tied to vdd, which keeps the gate wire g short. M2 and M4 share one n-well tied to q. The transistors are wired on li, metal 1 and metal 2, and each port is a label on metal in the top cell (vout on metal 4, the others on metal 2).
@@ -40,7 +46,7 @@ Run the unit tests:
 
     make test
 
-`make` sweeps the lookup tables, reads the chip and size files, writes the schematic netlist with xschem, generates the devices with Magic, places and wires them with KLayout, and runs `signoff run signoff/track_hold_20m.toml`. Only a last line of SIGNOFF PASS from `signoff` means that the block is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, and `make` then still exits with 0. Until every row of `signoff/pending` is met, `make` ends in SIGNOFF OPEN, so the block is not signed off yet. Other targets build single steps: `make check` (reads the chip and size files), `make netlist`, `make devices`, `make layout` and `make png`.
+`make` sweeps the lookup tables, reads the chip and size files, writes the schematic netlist with xschem, generates the devices with Magic, places and wires them with KLayout, and runs `signoff run signoff/track_hold_20m.toml`. Only a last line of SIGNOFF PASS from `signoff` means that the block is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, and `make` then still exits with 0. Until every row of `signoff/pending` is met, `make` ends in SIGNOFF OPEN, so the block is not signed off yet. Other targets build single steps: `make sizes` (sizes the gain cases into `build/sizing`, which sign-off holds against the committed `design/gain_cases.toml` and `doc/method_compare.rst`), `make design-sizes` (writes those two files again after a change of the cases or the tables), `make check` (reads the chip and size files), `make netlist`, `make devices`, `make layout` and `make png`.
 
 The short cases of the design review run on the schematic netlist at one corner. Write the netlist with `make netlist` first, then run for example `python3 -m emmfit.review benches/review/boost_spread.sp --corner ss,1.62,-40,high,high`. After a change of the size file, `python3 -m emmfit.netlist design/track_hold_20m.toml --resize-drawn` writes the new sizes into the drawn schematic.
 
@@ -67,7 +73,16 @@ Every figure below comes from one `signoff run signoff/track_hold_20m.toml` of c
 
 The settling bench extrapolates the decay of the error where vout has not settled by the end of track. At ss_cold_low with the undersized switch the extrapolated 33.66 ns agreed with 33.50 ns from a 125 ns track phase on the schematic netlist (`tests/test_settling_second_simulation.py`).
 
-The SFDR, supply current, terminal voltage, droop, prediction and noise figures are not measured yet, because their benches are not built.
+The predict bench gave these figures over the eleven gain cases in one `signoff run signoff/track_hold_20m.toml` of commit b029ed4.
+
+| Figure | tt | ss_cold_low | ff_hot_high | Limit |
+|---|---|---|---|---|
+| gm_error_pct, predicted against simulated gm | 0.998 | 1.190 | 1.280 | at most 10 |
+| ft_error_pct, predicted against simulated fT | 0.880 | 1.037 | 1.251 | at most 10 |
+| gm_target_margin_pct, simulated gm over its target | 15.24 | 11.38 | 3.36 | at least 0 |
+| ft_target_margin_pct, simulated fT over its target | 12.07 | 18.15 | 3.22 | at least 0 |
+
+The SFDR, supply current, terminal voltage, droop, on-resistance prediction and noise figures are not measured yet, because their benches are not built.
 
 ## What is open
 
