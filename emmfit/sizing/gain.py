@@ -100,6 +100,17 @@ def where(request, corner):
     return f"case {request.name} ({request.device}) at {corner}"
 
 
+def crossing(low, high, reached):
+    """The VGS between low and high at which reached() turns true, by bisection."""
+    for _ in range(BISECTION_STEPS):
+        middle = 0.5 * (low + high)
+        if reached(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
 def ft_root(table, length, target, vds, vsb):
     """VGS at which fT first reaches the target, rising from weak inversion, and the fastest fT passed."""
     axis = [float(value) for value in table.axes["vgs"]]
@@ -110,14 +121,8 @@ def ft_root(table, length, target, vds, vsb):
         if ft >= target:
             if previous is None:
                 return None, ft
-            low, high = previous, vgs
-            for _ in range(BISECTION_STEPS):
-                middle = 0.5 * (low + high)
-                if table.lookup("ft", length, middle, vds, vsb) >= target:
-                    high = middle
-                else:
-                    low = middle
-            return high, max(fastest, ft)
+            root = crossing(previous, vgs, lambda middle: table.lookup("ft", length, middle, vds, vsb) >= target)
+            return root, max(fastest, ft)
         fastest = max(fastest, ft)
         previous = vgs
     return None, fastest
@@ -231,14 +236,7 @@ def bias_at_density(table, length, id_w, vds, vsb, request, corner):
             if previous is None:
                 raise SizingError(f"{where(request, corner)}: {id_w:.4g} A/um flows already at VGS = {vgs:g} V, "
                                   f"the table's lowest")
-            low, high = previous, vgs
-            for _ in range(BISECTION_STEPS):
-                middle = 0.5 * (low + high)
-                if table.lookup("id_w", length, middle, vds, vsb) >= id_w:
-                    high = middle
-                else:
-                    low = middle
-            return 0.5 * (low + high)
+            return crossing(previous, vgs, lambda middle: table.lookup("id_w", length, middle, vds, vsb) >= id_w)
         previous = vgs
     raise SizingError(f"{where(request, corner)}: {id_w:.4g} A/um needs more than VGS = {axis[-1]:g} V, "
                       f"the table's highest")
@@ -331,18 +329,11 @@ def size_by_habit(request, tables, corners, design_corner, gm_id=10.0, length=0.
         if ratio(vgs) <= gm_id:
             if previous is None:
                 raise SizingError(f"{where(request, design_corner)}: gm/ID lies below {gm_id:g} at every VGS")
-            low, high = previous, vgs
-            for _ in range(BISECTION_STEPS):
-                middle = 0.5 * (low + high)
-                if ratio(middle) <= gm_id:
-                    high = middle
-                else:
-                    low = middle
+            vgs = crossing(previous, vgs, lambda middle: ratio(middle) <= gm_id)
             break
         previous = vgs
     else:
         raise SizingError(f"{where(request, design_corner)}: gm/ID stays above {gm_id:g} up to VGS = {axis[-1]:g} V")
-    vgs = 0.5 * (low + high)
     id_w = table.lookup("id_w", length, vgs, request.vds, request.vsb)
     finger_gm = table.lookup("gm", length, vgs, request.vds, request.vsb)
 
