@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from emmfit.corners import header
@@ -96,3 +97,14 @@ def measure(device, corner, points, folder):
                         "id_w": current / (point.fingers * DEVICES[device].finger_width),
                         "ron": point.vds / current})
     return figures
+
+
+def unity_crossing(frequencies, gain):
+    """Frequency at which the log of the current gain crosses 0, interpolated in the logarithms."""
+    assert gain[0] > 0, f"current gain {math.exp(gain[0]):.3g} at {frequencies[0]:g} Hz"
+    below = np.flatnonzero(gain < 0)
+    assert below.size, f"current gain stays above 1 up to {frequencies[-1]:g} Hz"
+    upper = int(below[0])
+    logs = np.log(frequencies)
+    fraction = gain[upper - 1] / (gain[upper - 1] - gain[upper])
+    return math.exp(logs[upper - 1] + fraction * (logs[upper] - logs[upper - 1]))

@@ -10,7 +10,7 @@ from emmfit.bench.waveform import read_wrdata
 from emmfit.corners import header
 from emmfit.lut.sweep import DEVICES, Corner
 from emmfit.netlist import finger_line
-from fresh_points import run, table
+from fresh_points import run, table, unity_crossing
 
 CORNER = Corner("tt", 27)
 THERMAL_VOLTAGE = 1.380649e-23 * (CORNER.temp + 273.15) / 1.602176634e-19
@@ -129,13 +129,7 @@ def test_bench_ft_matches_unity_current_gain(point, tmp_path):
     gate = data["real(v(g))"] + 1j * data["imag(v(g))"]
     drain = data["real(i(vd))"] + 1j * data["imag(i(vd))"]
     gain = np.log(np.abs(drain))
-    assert gain[0] > 0, f"current gain {math.exp(gain[0]):.3g} at {FT_START:g} Hz"
-    below = np.flatnonzero(gain < 0)
-    assert below.size, f"current gain stays above 1 up to {FT_STOP:g} Hz"
-    upper = int(below[0])
-    logs = np.log(frequencies)
-    fraction = gain[upper - 1] / (gain[upper - 1] - gain[upper])
-    unity = math.exp(logs[upper - 1] + fraction * (logs[upper] - logs[upper - 1]))
+    unity = unity_crossing(frequencies, gain)
 
     # Correct for the drain's capacitive current
     # With the gate voltage v, the gate takes j w Cgg v and the drain gm v - j w

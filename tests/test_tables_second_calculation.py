@@ -9,7 +9,7 @@ from emmfit.bench.waveform import read_wrdata
 from emmfit.corners import header
 from emmfit.lut.sweep import DEVICES, RON_VDS, Corner
 from emmfit.netlist import finger_line
-from fresh_points import Point, run, table
+from fresh_points import Point, run, table, unity_crossing
 
 CORNER = Corner("tt", 27)
 DEVICE_NAMES = ("nfet_01v8", "pfet_01v8")
@@ -165,13 +165,7 @@ def test_ft_matches_unity_current_gain(device, point, tmp_path):
     drain = np.hypot(data["real(i(vd))"], data["imag(i(vd))"])
     gate = np.hypot(data["real(i(vg))"], data["imag(i(vg))"])
     gain = np.log(drain / gate)
-    assert gain[0] > 0, f"current gain {math.exp(gain[0]):.3g} at {FT_START:g} Hz"
-    below = np.flatnonzero(gain < 0)
-    assert below.size, f"current gain stays above 1 up to {FT_STOP:g} Hz"
-    upper = int(below[0])
-    logs = np.log(frequencies)
-    fraction = gain[upper - 1] / (gain[upper - 1] - gain[upper])
-    unity = math.exp(logs[upper - 1] + fraction * (logs[upper] - logs[upper - 1]))
+    unity = unity_crossing(frequencies, gain)
 
     # Correct for the drain's capacitive current
     # With i(drain) = gm + j w Cdg and i(gate) = j w Cgg, unity gain falls at
