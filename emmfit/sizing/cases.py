@@ -2,11 +2,10 @@
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from emmfit.design import DesignError, load_chip
+from emmfit.design import DesignError, load_chip, read_toml
 from emmfit.lut.sweep import DEVICES
 from emmfit.sizing.gain import Request, SizingError
 
@@ -83,13 +82,10 @@ def read_case(entry, path, where, defaults):
 
 def load_cases(path):
     path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: file not found")
     try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: not valid TOML ({error})") from None
+        data = read_toml(path)
+    except DesignError as error:
+        raise SizingError(str(error)) from None
     unknown(data, FILE_KEYS, path, "")
     if not isinstance(data.get("chip"), str):
         raise SizingError(f"{path}: key chip must name the chip file")
