@@ -18,7 +18,7 @@ TABLES := build/lut
 GAIN_CASES := chips/gain_cases.toml
 SIZING := build/sizing
 
-.PHONY: all tables tables-all tables-plot sizes design-sizes check netlist devices layout build signoff png test clean
+.PHONY: all tables tables-all tables-plot sizes design-sizes check netlist devices layout build signoff sfdr-long crossing png test clean
 
 all: tables signoff
 
@@ -78,6 +78,14 @@ build: netlist layout
 # Sign-off of the extracted block
 signoff: build sizes
 	signoff run signoff/$(CHIP).toml
+
+# SFDR from 512 held samples at every corner, for the datasheet; not run in CI
+sfdr-long: build
+	signoff sim signoff/$(CHIP).toml sfdr --at samples=512 --out build/sfdr_long
+
+# Stress, SFDR and settling at ff, 1.89 V, 125 C with high R and C; not run in CI
+crossing: build
+	signoff sim signoff/$(CHIP)_crossings.toml stress sfdr settling --corner ff_hot_high_rc --out build/crossings
 
 # Picture of the layout for the README
 png: layout

@@ -1,12 +1,9 @@
 """Settling time of the track phase."""
 
-import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
-from emmfit.bench.waveform import MeasurementError, crossings, read_wrdata, value_at
+from emmfit.bench.waveform import MeasurementError, crossings, post_inputs, post_parser, read_wrdata, value_at
 
 TOLERANCE = 1e-3
 FIT_WINDOW_S = 3e-9
@@ -93,18 +90,11 @@ def measure(columns, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="settling", description="Settling time from the settling bench.")
-    parser.add_argument("data", nargs="?", help="wrdata file (default: settling.dat in $SIGNOFF_DIR)")
-    parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
-    args = parser.parse_args(argv)
+    parser = post_parser("settling", "Settling time from the settling bench.", "settling.dat")
     try:
-        data = args.data or Path(os.environ["SIGNOFF_DIR"]) / "settling.dat"
-        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        data, vdd = post_inputs(parser.parse_args(argv), "settling.dat")
         worst, steps = measure(read_wrdata(data), vdd)
-    except KeyError as error:
-        print(f"settling: error: {error.args[0]} is not set", file=sys.stderr)
-        return 2
-    except (MeasurementError, ValueError) as error:
+    except MeasurementError as error:
         print(f"settling: error: {error}", file=sys.stderr)
         return 2
 

@@ -1,6 +1,8 @@
 """Reading ngspice wrdata files."""
 
+import argparse
 import math
+import os
 from pathlib import Path
 
 
@@ -63,3 +65,27 @@ def value_at(time, values, at):
             fraction = (at - time[index - 1]) / span
             return values[index - 1] + fraction * (values[index] - values[index - 1])
     return values[-1]
+
+
+def post_parser(prog, description, data_name):
+    """Arguments of a post script: the record and the supply, both defaulting to signoff's run."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("data", nargs="?", help=f"wrdata file (default: {data_name} in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
+    return parser
+
+
+def post_inputs(args, data_name):
+    """Record path and supply from the arguments, else from SIGNOFF_DIR and SIGNOFF_VDD."""
+    try:
+        data = Path(args.data) if args.data else Path(os.environ["SIGNOFF_DIR"]) / data_name
+        supply = os.environ["SIGNOFF_VDD"] if args.vdd is None else args.vdd
+    except KeyError as error:
+        raise MeasurementError(f"{error.args[0]} is not set") from None
+    try:
+        vdd = float(supply)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD {supply!r} is not a number") from None
+    if not vdd > 0:
+        raise MeasurementError(f"supply {supply!r} is not positive")
+    return data, vdd

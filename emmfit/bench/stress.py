@@ -1,0 +1,423 @@
+"""Terminal stress of the track-and-hold devices."""
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from emmfit.bench.predict import input_file
+from emmfit.bench.waveform import MeasurementError
+from emmfit.lut.raw import RawError, read_raw
+from emmfit.ngspice import NgspiceError, run_batch
+
+CELL = "track_hold"
+LIMIT_V = 1.95
+WORST_PAIRS = 10
+WORST_JUNCTIONS = 5
+NGSPICE_TIMEOUT = 1200
+SUPPLY = "vdd"
+SUBSTRATE = "vss"
+GROUND = ("0", "gnd")
+TRANSISTORS = {f"sky130_fd_pr__{name}": polarity for name, polarity in (
+    ("nfet_01v8", 1), ("nfet_01v8_lvt", 1),
+    ("pfet_01v8", -1), ("pfet_01v8_lvt", -1), ("pfet_01v8_hvt", -1))}
+CAPACITORS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
+TERMINALS = ("drain", "gate", "source", "bulk")
+PAIRS = ((0, 1), (0, 2), (0, 3), (1, 2), (1, 3), (2, 3))
+WIRING = ("R", "C")
+SOURCES = ("V", "I", "B", "E", "F", "G", "H")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    nets: tuple
+
+    @property
+    def polarity(self):
+        return TRANSISTORS.get(self.model, 0)
+
+    @property
+    def is_transistor(self):
+        return self.model in TRANSISTORS
+
+
+@dataclass(frozen=True)
+class Subcircuit:
+    path: Path
+    ports: tuple
+    devices: tuple
+    wiring: int
+    sources: int
+
+
+@dataclass(frozen=True)
+class Stress:
+    device: Device
+    what: str
+    value: float
+    at: float
+    above: float = 0.0
+
+
+def base(net):
+    return net.split("__")[0].lower()
+
+
+def logical_lines(text, path):
+    """(line number, text) of each line with its + continuations joined, comments dropped."""
+    joined = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise MeasurementError(f"{path}:{number}: continuation with no line before it")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
+            continue
+        joined.append((number, stripped))
+    return joined
+
+
+def positional(words):
+    return [word for word in words if "=" not in word]
+
+
+def read_device(words, where):
+    name = words[0]
+    fields = positional(words[1:])
+    if not fields:
+        raise MeasurementError(f"{where}: {name} names no model")
+    model, nets = fields[-1].lower(), tuple(fields[:-1])
+    if model in TRANSISTORS:
+        wanted = "4 (drain, gate, source, bulk)"
+        if len(nets) != 4:
+            raise MeasurementError(f"{where}: {name} has {count(len(nets), 'node')} where a {model} has {wanted}")
+    elif model in CAPACITORS:
+        if len(nets) != 2:
+            raise MeasurementError(f"{where}: {name} has {count(len(nets), 'node')} where a {model} has 2")
+    else:
+        raise MeasurementError(f"{where}: {name} is a {model}, not a kit transistor or capacitor that the bench knows")
+    return Device(name, model, nets)
+
+
+def read_subcircuit(path, cell=CELL):
+    """Ports, devices and counts of wiring parasitics and sources of one .subckt."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    lines = logical_lines(path.read_text(errors="replace"), path)
+    starts = [index for index, (_, line) in enumerate(lines)
+              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1].lower() == cell]
+    if not starts:
+        raise MeasurementError(f"{path}: no .subckt {cell}")
+    if len(starts) > 1:
+        raise MeasurementError(f"{path}: .subckt {cell} is defined {len(starts)} times")
+    ports = tuple(positional(lines[starts[0]][1].split()[2:]))
+
+    # Sort each line of the body into devices, wiring and sources
+    devices, wiring, sources = [], 0, 0
+    for number, line in lines[starts[0] + 1:]:
+        words = line.split()
+        where = f"{path}:{number}"
+        keyword = words[0].lower()
+        if keyword == ".ends":
+            break
+        if keyword.startswith("."):
+            raise MeasurementError(f"{where}: {words[0]} inside .subckt {cell} is not read")
+        letter = words[0][0].upper()
+        if letter == "X":
+            devices.append(read_device(words, where))
+        elif letter in WIRING:
+            wiring += 1
+        elif letter in SOURCES:
+            sources += 1
+        else:
+            raise MeasurementError(f"{where}: {words[0]} is an element that the bench does not judge or skip")
+    else:
+        raise MeasurementError(f"{path}: .subckt {cell} has no .ends")
+    if not devices:
+        raise MeasurementError(f"{path}: .subckt {cell} holds no transistor or capacitor")
+    names = [device.name.lower() for device in devices]
+    for name in names:
+        if names.count(name) > 1:
+            raise MeasurementError(f"{path}: device {name} appears {names.count(name)} times")
+    return Subcircuit(path, ports, tuple(devices), wiring, sources)
+
+
+def read_instance(path, cell=CELL):
+    """Instance name and testbench nets of the one instance of cell in a deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    found = []
+    for _, line in logical_lines("\n".join(path.read_text(errors="replace").splitlines()[1:]), path):
+        words = positional(line.split())
+        if len(words) > 1 and words[0][0].upper() == "X" and words[-1].lower() == cell:
+            found.append((words[0].lower(), tuple(word.lower() for word in words[1:-1])))
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: {len(found)} instances of {cell}, exactly one expected")
+    return found[0]
+
+
+def raw_name(path):
+    """The file that the deck's write command names."""
+    for _, line in logical_lines(Path(path).read_text(errors="replace"), path):
+        words = line.split()
+        if words[0].lower() == "write" and len(words) > 1:
+            return words[1]
+    raise MeasurementError(f"{path}: no write command, so the run leaves no raw file")
+
+
+class Voltages:
+    """Node voltages of the subcircuit's nets, looked up in the raw vectors."""
+
+    def __init__(self, vectors, subcircuit, instance, testbench_nets, source="the raw file"):
+        if len(testbench_nets) != len(subcircuit.ports):
+            raise MeasurementError(f"{subcircuit.path}: {CELL} has {len(subcircuit.ports)} ports, "
+                                   f"the instance {instance} {len(testbench_nets)} nets")
+        self.source = source
+        self.vectors = vectors
+        self.instance = instance
+        self.ports = {port.lower(): net for port, net in zip(subcircuit.ports, testbench_nets)}
+        self.time = vectors["time"]
+
+    def vector(self, net):
+        # ngspice 45 writes the nodes inside the instance as v(xdut.net), all in lower case
+        net = net.lower()
+        if net in self.ports:
+            outer = self.ports[net]
+            return None if outer in GROUND else f"v({outer})"
+        return f"v({self.instance}.{net})"
+
+    def of(self, net, device=None):
+        name = self.vector(net)
+        if name is None:
+            return np.zeros_like(self.time)
+        if name not in self.vectors:
+            owner = f"{device.name}: " if device else ""
+            raise MeasurementError(f"{self.source}: {owner}net {net} has no vector {name}")
+        values = self.vectors[name]
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{self.source}: vector {name} holds a value that is not finite")
+        return values
+
+    def port(self, name):
+        if name not in self.ports:
+            raise MeasurementError(f"{CELL} has no port {name}")
+        return self.of(name)
+
+
+def time_beyond(time, values, level):
+    """Seconds for which values, linear between samples, lie above level."""
+    before, after = values[:-1] - level, values[1:] - level
+    span = np.diff(time)
+    inside = (before > 0) & (after > 0)
+    rising = (before <= 0) & (after > 0)
+    falling = (before > 0) & (after <= 0)
+    seconds = span[inside].sum()
+    seconds += (span[rising] * after[rising] / (after[rising] - before[rising])).sum()
+    seconds += (span[falling] * before[falling] / (before[falling] - after[falling])).sum()
+    return float(seconds)
+
+
+def pair_stress(time, first, second, limit=LIMIT_V):
+    """Peak of |first - second|, its time, and the seconds spent above limit in either sign."""
+    difference = first - second
+    size = np.abs(difference)
+    index = int(np.argmax(size))
+    above = time_beyond(time, difference, limit) + time_beyond(time, -difference, limit)
+    return float(size[index]), float(time[index]), above
+
+
+def pair_waveform(voltages, device, first, second):
+    return np.abs(voltages.of(device.nets[first], device) - voltages.of(device.nets[second], device))
+
+
+def pairs(subcircuit, voltages, limit=LIMIT_V):
+    """Every terminal pair of every transistor and the plates of every capacitor."""
+    found = []
+    for device in subcircuit.devices:
+        named = [(first, second, f"{TERMINALS[first]}-{TERMINALS[second]}") for first, second in PAIRS]
+        for first, second, what in named if device.is_transistor else [(0, 1, "c0-c1")]:
+            found.append(Stress(device, what, *pair_stress(voltages.time, voltages.of(device.nets[first], device),
+                                                           voltages.of(device.nets[second], device), limit)))
+    return found
+
+
+def forward(time, anode, cathode):
+    bias = anode - cathode
+    index = int(np.argmax(bias))
+    return float(bias[index]), float(time[index])
+
+
+def junctions(subcircuit, voltages):
+    """Forward bias of every drain and source junction and of every well."""
+    found, wells = [], set()
+    supply, substrate = voltages.port(SUPPLY), voltages.port(SUBSTRATE)
+    for device in subcircuit.devices:
+        if not device.is_transistor:
+            continue
+        drain, _, source, bulk = (voltages.of(net, device) for net in device.nets)
+        bulk_net = device.nets[3]
+        for name, terminal in (("drain", drain), ("source", source)):
+            anode, cathode = (bulk, terminal) if device.polarity > 0 else (terminal, bulk)
+            found.append(Stress(device, f"{name} junction", *forward(voltages.time, anode, cathode)))
+
+        # Judge each well once; the layout ties the deep n-wells under the isolated p-wells to vdd
+        if bulk_net.lower() in wells:
+            continue
+        wells.add(bulk_net.lower())
+        if device.polarity > 0 and base(bulk_net) != SUBSTRATE:
+            found.append(Stress(device, f"p-well {bulk_net} to deep n-well", *forward(voltages.time, bulk, supply)))
+        elif device.polarity < 0:
+            found.append(Stress(device, f"n-well {bulk_net} to substrate", *forward(voltages.time, substrate, bulk)))
+    return found
+
+
+def matches(device, schematic):
+    """Names of the schematic devices with the same model and the same net bases, drain and source either way."""
+    bases = [base(net) for net in device.nets]
+    names = []
+    for candidate in schematic.devices:
+        if candidate.model != device.model:
+            continue
+        other = [base(net) for net in candidate.nets]
+        if device.is_transistor:
+            same = bases[1] == other[1] and bases[3] == other[3] and sorted(bases[0::2]) == sorted(other[0::2])
+        else:
+            same = sorted(bases) == sorted(other)
+        if same:
+            name = candidate.name
+            names.append(name[1:] if name[0] in "Xx" else name)
+    return names
+
+
+def schematic_names(subcircuit, schematic):
+    if schematic is None:
+        return {device.name: "no schematic" for device in subcircuit.devices}
+    return {device.name: "/".join(matches(device, schematic)) or "no match" for device in subcircuit.devices}
+
+
+def worst(rows, count):
+    """The count greatest rows; the first in the netlist wins a tie."""
+    return sorted(rows, key=lambda row: -row.value)[:count]
+
+
+def count(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
+def table(titles, cells):
+    widths = [max(len(text) for text in column) for column in zip(titles, *cells)]
+    return ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in [titles, *cells]]
+
+
+def report(subcircuit, schematic, stresses, forwards, limit=LIMIT_V):
+    names = schematic_names(subcircuit, schematic)
+    transistors = sum(device.is_transistor for device in subcircuit.devices)
+    lines = [f"{CELL} of {subcircuit.path}: {count(transistors, 'transistor')} and "
+             f"{count(len(subcircuit.devices) - transistors, 'capacitor')} judged",
+             f"{count(subcircuit.wiring, 'R or C line')} of wiring parasitics, not judged"]
+    if subcircuit.sources:
+        lines.append(f"{count(subcircuit.sources, 'ideal source')}, not devices and not judged")
+    over = [row for row in stresses if row.value > limit]
+    lines.append(f"{len(over)} of {len(stresses)} pairs exceed {limit:g} V; the worst {min(WORST_PAIRS, len(stresses))}:")
+    lines += table(("device", "schematic", "pair", "peak V", "at ns", f"ps above {limit:g} V"),
+                   [(row.device.name, names[row.device.name], row.what, f"{row.value:.4f}",
+                     f"{row.at * 1e9:.3f}", f"{row.above * 1e12:.1f}") for row in worst(stresses, WORST_PAIRS)])
+    lines.append(f"worst {min(WORST_JUNCTIONS, len(forwards))} of {len(forwards)} junctions by forward bias:")
+    lines += table(("device", "schematic", "junction", "forward V", "at ns"),
+                   [(row.device.name, names[row.device.name], row.what, f"{row.value:.4f}", f"{row.at * 1e9:.3f}")
+                    for row in worst(forwards, WORST_JUNCTIONS)])
+    return lines
+
+
+def measure(raw, deck, subcircuit, schematic=None):
+    """Log lines and the two figures from the raw file of a run of the deck."""
+    instance, nets = read_instance(deck)
+    try:
+        vectors = read_raw(raw)
+    except RawError as error:
+        raise MeasurementError(str(error)) from None
+    time = vectors.get("time")
+    if time is None:
+        raise MeasurementError(f"{raw}: no time vector")
+    if len(time) < 2 or not np.all(np.diff(time) > 0):
+        raise MeasurementError(f"{raw}: time does not increase over two points or more")
+
+    # Judge every pair and every junction over the whole run
+    voltages = Voltages(vectors, subcircuit, instance, nets, raw)
+    stresses = pairs(subcircuit, voltages)
+    forwards = junctions(subcircuit, voltages)
+    if not forwards:
+        raise MeasurementError(f"{subcircuit.path}: no transistor, so no junction to judge")
+    lines = [f"{raw}: {len(time)} points over {time[-1] * 1e9:.1f} ns, {len(vectors)} vectors"]
+    lines += report(subcircuit, schematic, stresses, forwards)
+    return lines, worst(stresses, 1)[0], worst(forwards, 1)[0]
+
+
+def simulate(deck, header, netlist, folder):
+    """Write the deck with the models and the netlist included, run it and return its raw file."""
+    deck, folder = Path(deck), Path(folder)
+    body = deck.read_text().splitlines()
+    if not body:
+        raise MeasurementError(f"{deck}: empty deck")
+    raw = folder / raw_name(deck)
+    raw.unlink(missing_ok=True)
+    (folder / deck.name).write_text("\n".join([body[0], f".include {header}", f".include {netlist}", *body[1:]]) + "\n")
+    run_batch(folder, deck.name, NGSPICE_TIMEOUT, source=deck)
+    return raw
+
+
+def setting(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="stress", description="Terminal voltages and junction bias of every device.")
+    parser.add_argument("deck", help="stimulus deck that instantiates track_hold and writes a raw file")
+    parser.add_argument("--schematic", help="schematic netlist, to name the extracted devices")
+    parser.add_argument("--raw", help="judge this raw file of an earlier run in place of simulating")
+    args = parser.parse_args(argv)
+    try:
+        # Read the deck and the netlists before the run
+        deck = input_file(args.deck, "deck")
+        netlist = input_file(setting("SIGNOFF_NETLIST"), "SIGNOFF_NETLIST")
+        subcircuit = read_subcircuit(netlist)
+        schematic = read_subcircuit(input_file(args.schematic, "--schematic")) if args.schematic else None
+        read_instance(deck)
+
+        # Simulate unless a raw file is given
+        if args.raw:
+            raw = Path(args.raw)
+        else:
+            header = input_file(setting("SIGNOFF_HEADER"), "SIGNOFF_HEADER")
+            folder = Path(setting("SIGNOFF_DIR"))
+            if not folder.is_dir():
+                raise MeasurementError(f"{folder}: no such folder (SIGNOFF_DIR)")
+            print(f"stress: simulating {args.deck} at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}", flush=True)
+            raw = simulate(deck, header, netlist, folder)
+        lines, pair, junction = measure(raw, deck, subcircuit, schematic)
+    except (MeasurementError, NgspiceError, OSError) as error:
+        print(f"stress: error: {error}", file=sys.stderr)
+        return 2
+
+    for line in lines:
+        print(line)
+    print(f"max_pair_v comes from {pair.device.name} {pair.what}, max_forward_v from {junction.device.name} {junction.what}")
+    print(f"max_pair_v = {pair.value:.4f}")
+    print(f"max_forward_v = {junction.value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
