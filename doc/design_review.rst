@@ -19,7 +19,7 @@ Findings of the first review
      - The ff corner was locked at 1.95 V, so clock nodes that overshoot the rail break the 1.95 V rating in hold.
      - serious
      - The locked ff_hot_high corner is at 1.89 V, and the clock buffer is sized for slower edges.
-     - The stress bench at ff_hot_high. Not built yet: ``track_hold_20m:spec:terminal_voltage*`` is pending.
+     - The stress bench at ff_hot_high, in ``signoff run`` of commit e709bee. phi overshoots to 1.951 V at 330.15 ns, so MCN2 drain to bulk reaches 1.9514 V and M5 gate to bulk 1.9525 V, each for less than 60 ps. The clock buffer is not yet sized for slower edges, and ``track_hold_20m:spec:terminal_voltage*`` stays pending.
    * - R2
      - The pedestal at vin = 1.5 V at ff exceeds the 3 mV row at the planned width, and a dummy switch takes no charge there.
      - serious
@@ -29,12 +29,12 @@ Findings of the first review
      - The boosted VGS falls with vin through the ground-referenced capacitance on g and q, so a narrow switch fails SFDR.
      - serious
      - CB is 150 fF, and the layout keeps the capacitance on g and q small. Sizing CB from the Ron spread is part of the switch terms.
-     - Emmfit's VB against a track-phase simulation and the SFDR bench at ss_cold_low. Neither is built yet (``emmfit:switch_terms``, ``track_hold_20m:spec:sfdr*``).
+     - The SFDR bench at ss_cold_low gave 60.02 dB, and 57.91 dB at ff_hot_high, in ``signoff run`` of commit e709bee, with the second harmonic as the largest spur at every corner (``track_hold_20m:spec:sfdr*``). Emmfit's VB against a track-phase simulation is not built yet (``emmfit:switch_terms``).
    * - R4
      - Track start after a full-scale step drives g less vout above 1.95 V and forward-biases the drain junction of MS.
      - serious
      - M4 is one finger of 0.5 um at L = 0.5 um, which slows the rise of g. The bound on VB at ff belongs to the switch terms.
-     - The stress bench with the settling bench's full-scale steps at ff_hot_high. Not built yet (``track_hold_20m:spec:terminal_voltage*``).
+     - The stress bench with the settling bench's full-scale steps, in ``signoff run`` of commit e709bee. The largest g less vout of MS was 1.684, 1.612 and 1.610 V at tt, ss_cold_low and ff_hot_high, after the up-step, so the slow M4 holds this pair. The drain junction of MS was forward-biased by 0.709, 0.636 and 0.650 V at the start of track after the up-step (``emmfit:forward_bias``).
    * - R5
      - Ron as 1/gds leaves out the kit's series diffusion resistance.
      - serious
@@ -80,12 +80,129 @@ Cases of the second review
    * - S1
      - The n-well of M2 and M4 is tied to q, so its junction to the substrate adds ground-referenced capacitance on q that the switch estimate must count.
      - M2 and M4 share one n-well in the layout. The switch estimate is not built yet, and its pending row carries the rule.
-     - ``python3 -m emmfit.review benches/review/boost_spread.sp --corner ss,1.62,-40,high,high`` on the schematic netlist of the first sizing gave a spread of the boosted VGS of 29.8 mV between vin = 0.3 and 1.5 V. The same run with ``--add "Cq q vss 2f"`` gave 42.4 mV, so 2 fF of well junction on q raises the spread by 42 percent. The SFDR bench that would show the cost in dB is not built yet.
+     - ``python3 -m emmfit.review benches/review/boost_spread.sp --corner ss,1.62,-40,high,high`` on the schematic netlist of the first sizing gave a spread of the boosted VGS of 29.8 mV between vin = 0.3 and 1.5 V. The same run with ``--add "Cq q vss 2f"`` gave 42.4 mV, so 2 fF of well junction on q raises the spread by 42 percent. The SFDR bench now exists, but it was not run with the added 2 fF, so the cost in dB is not measured.
    * - S2
      - Widening a device at the same ID cannot restore gm at the worst corner in weak inversion, and the prediction rows compare only prediction with simulation.
      - ``emmfit size`` raises the fT target until fT holds at every corner, then scales fingers and current together at the same density until the worst-gm corner meets gm, and fails, naming the case, the corner and the best figure, when either can't be met. The predict bench prints the least margin of the simulated gm and fT over their targets, which the configuration's rows gm_target_margin and ft_target_margin hold at 0 or more.
      - ``tests/test_sizing.py::test_hot_corner_in_weak_inversion_is_met_by_raising_the_current`` sizes 20 uS at 5 MHz on nfet_01v8. At tt it needs 14 fingers at gm/ID 22.3, and at ff_hot_high, where gm/ID is 17.4, the method gives 18 fingers and 20.9 uS. At the current of 14 fingers the largest gm/ID at ff_hot_high (18.9) gives at most 17.7 uS, whatever the width. In ``signoff run`` (commit b029ed4) the least simulated margins were 3.36 percent for gm and 3.22 percent for fT, both at ff_hot_high. ``python3 -m emmfit.review benches/review/gm_corners.sp`` holds one finger of 2 um at L = 0.5 um at 5.5 uA and VDS = 0.9 V. gm was 83.0 uS (gm/ID 15.1) at tt and 70.7 uS at ff_hot_high, 0.85 of the typical value. The largest gm/ID of the same device was 26.2 at tt and 19.8 at ff_hot_high, so a device sized at gm/ID 25 at tt reaches at most 0.79 of its gm at 125 C at the same ID, whatever its width.
    * - S3
      - The worst case for the terminal voltage is ff at 1.89 V with high C, which no corner of the configuration runs.
-     - Not built yet. The pending row ``emmfit:crossings`` requires the stress, SFDR and settling benches at the crossings, including ff at 1.89 V with high R and C.
-     - ``python3 -m emmfit.review benches/review/boost_spread.sp`` after full-scale steps gave a largest g less vout of 1.93 V at ff, 1.89 V, 125 C with low R and C, 2.05 V at the same corner with high R and C, and 2.01 V at tt. The first sizing therefore breaks the 1.95 V rating already at tt, and ``track_hold_20m:spec:terminal_voltage*`` stays pending with these figures until the stress bench and the switch terms exist.
+     - ``make crossing`` runs the stress, SFDR and settling benches at ff, 1.89 V and 125 C with high R and C (``signoff/track_hold_20m_crossings.toml``). The other crossings are not run yet (``emmfit:crossings``).
+     - ``python3 -m emmfit.review benches/review/boost_spread.sp`` after full-scale steps gave a largest g less vout of 1.93 V at ff, 1.89 V, 125 C with low R and C, 2.05 V at the same corner with high R and C, and 2.01 V at tt. The first sizing therefore breaks the 1.95 V rating already at tt, ``make crossing`` on commit e709bee, on the extracted netlist, gave ``max_pair_v`` of 2.159 V (M2 gate to bulk), against 2.159 V at ff_hot_high with low R and C (M4 drain to bulk), SFDR of 58.10 dB, settling of 9.06 ns, 4.74 uA and ``max_forward_v`` of 0.674 V. ``track_hold_20m:spec:terminal_voltage*`` stays pending until the switch terms resize the block.
+
+Findings of the review of the first layout
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 34
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At ff_hot_high after a full-scale step, q less g exceeds 1.95 V at the start of track (M2 drain to gate, M4 drain to source), because M5 dumps the charge of x onto p while p floats.
+     - serious
+     - Not built yet. The switch terms must bound q less g when x is dumped onto p, and the sizing or the clock phasing must remove the dump (``emmfit:switch_terms``).
+     - The stress bench judges all six pairs of every transistor at every corner. In ``signoff run`` of commit e709bee, M4 drain to bulk reached 2.159 V and M2 gate to bulk 2.158 V at 155.39 ns at ff_hot_high, for about 180 ps at each start of track, and 2.158 V after the up-step. M2 gate to bulk was 2.046 V at tt, so the rating is broken at tt as well. ``make crossing`` gave 2.159 V at ff with high R and C. ``track_hold_20m:spec:terminal_voltage*`` is pending.
+   * - L2
+     - SFDR is lost in the layout: about 12 fF of wiring on g and q lowers the boost and spreads it with vin.
+     - serious
+     - Not built yet. The boosted-VGS estimate must read the wiring on g and q from the last extraction, and CB must be sized against SFDR and the terminal voltage together (``emmfit:switch_terms``).
+     - The SFDR bench, in ``signoff run`` of commit e709bee: 63.46, 60.02 and 57.91 dB at tt, ss_cold_low and ff_hot_high, the second harmonic largest at every corner. The fault half_boost_cap gave 54.41, 48.37 and 48.86 dB in the same run. ``track_hold_20m:spec:sfdr*`` and ``track_hold_20m:faults:half_boost_cap`` are pending.
+   * - L3
+     - A droop window that starts 0.5 ns after the clock edge measures the hold edge at ss_cold_low.
+     - major
+     - The droop bench starts its window at the sampling instant found in the waveform, where the gate of MS lies below both vin and vout, and holds for about 35 ns.
+     - ``tests/test_droop.py`` takes the later of the gate's two crossings and refuses a window that reaches the next rising edge. In ``signoff run`` of commit e709bee the sampling instants lay 0.26 to 0.53 ns after the hold edge. See B1 for what the window then showed.
+
+Findings of the benches
+-----------------------
+
+These came from the first runs of the SFDR, droop and stress benches on the extracted block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 34
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The droop row fails at every corner (8.74 to 9.62 mV against 0.5 mV). phi falls after the gate of MS has let go, so the charge of CC_FALL reaches vout 0.3 to 0.5 ns after the sampling instant, inside the window. The step coupled by the input move is only 0.34 to 0.43 mV, and the leakage a few microvolts.
+     - serious
+     - Not built yet. The cancellation of the pedestal must land by the sampling instant, for example from a phase that moves with the gate's fall, and the switch terms must size it so. The window is kept as the specification defines it.
+     - The droop bench in ``signoff run`` of commit e709bee. A scratch run that started the window 2 ns later gave 0.38, 0.34 and 0.43 mV at tt, ss_cold_low and ff_hot_high, which shows the cause. ``track_hold_20m:spec:droop*`` is pending.
+   * - B2
+     - The source junction of M2 (vdd above its n-well q) is forward-biased by 0.34 V at the start of hold at ff_hot_high, against the kit's 0.1 V window for p-channel devices.
+     - major
+     - Not built yet. q must not fall below vdd when M2 turns on at the hold edge (``emmfit:forward_bias``).
+     - The stress bench's junction list in ``signoff run`` of commit e709bee: 0.258 V at tt, 0.229 V at ss_cold_low and 0.340 V at ff_hot_high.
+
+Review of the gain sizing and the tables
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - ID
+     - Finding
+     - Fix
+     - Test or run
+   * - M1
+     - nfet_weak, lvt_weak and ota_1mhz are sized at L = 4 um, the end of the L axis, while their self-gain still rises.
+     - Not built yet. The L axis must go on to 8 um, and a case at an axis end or at its own bound must say so.
+     - None yet (``emmfit:length_search``).
+   * - M2
+     - At ss and 125 C the strong-inversion cases fall 4.5 to 4.7 percent short of their fT, and at fs and 125 C up to 1.4 percent.
+     - Not built yet. Gain stages must be held at all fifteen process and temperature corners.
+     - None yet (``emmfit:fifteen_corners``).
+   * - M3
+     - nfet_between_grid is sized at 1.25 um with self-gain 165.2, while the table's 0.75 um gives 166.4, because the samples of a bin skip its table lengths.
+     - Not built yet. Every table length of a bin must be a sample of the L search.
+     - None yet (``emmfit:length_search``).
+   * - M4
+     - The sizing takes any file in a table slot, and a change of the raw reader leaves every table up to date.
+     - Not built yet. The record must name every module that shapes the numbers, and every reader must check the record against its slot.
+     - None yet (``emmfit:table_records``).
+   * - M5
+     - The table's ron lies 0.5 to 1.0 percent above 1/slope at VDS = 0, while 1/gds at VDS = 0 agrees within 0.04 percent.
+     - The switch terms will take 1/gds at VDS = 0 at the terminals, with the 5 mV figure as its second calculation. Not built yet.
+     - ``tests/test_tables_second_calculation.py`` compares ron with the slope of a DC sweep. The switch terms are pending (``emmfit:switch_terms``).
+
+Review of the third turn's plan changes
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - ID
+     - Finding
+     - Fix
+     - Test or run
+   * - T1
+     - .noise takes the DC operating point, where CB is open and MS is nearly off at vin = 1.5 V, so the density comes out too high, and the integral of kT/C can't show it.
+     - Not built yet. The .noise deck must hold CB at its track voltage and check that g sits at vin + VB.
+     - None yet (``emmfit:noise_source``).
+   * - T2
+     - With the hold capacitor moved off vss, the 20 MS/s benches and faults would measure the wrong node of the 50 MS/s block.
+     - The 50 MS/s block is a new topology with its own benches and faults, written before its limits are locked.
+     - None yet (``track_hold_50m:*``).
+   * - T3
+     - Holding gain stages at fifteen corners only at the crossings would leave the committed size short of fT at ss and 125 C.
+     - Not built yet. CI must sweep all forty-five tables and hold every gain stage at all fifteen corners.
+     - None yet (``emmfit:fifteen_corners``).
+   * - T4
+     - An on-resistance from the instance's gds misses both series resistances.
+     - The tables take gm and gds to the terminals through the series resistances that each sweep measures.
+     - ``tests/test_tables_second_calculation.py`` compares ron with the slope of a DC sweep at the terminals. The switch terms that use it are pending (``emmfit:switch_terms``).
+   * - T5
+     - A keeper that holds n at vdd puts the full vdd on M8 in track and on the keeper in hold, and makes M7's drain junction a ground-referenced load on g.
+     - Not built yet. The keeper belongs to the topology change of the switch sizing, and its consequences are carried by ``emmfit:switch_terms``.
+     - None yet. The stress bench judges every device that the layout holds, so a keeper will be judged once drawn.

@@ -1,0 +1,151 @@
+Benches of the track-and-hold block
+===================================
+
+Every bench is a plain ngspice deck under ``benches/`` that instantiates ``track_hold`` and takes its supply from ``{vdd}``. ``signoff run signoff/track_hold_20m.toml`` runs each one on the netlist that Magic extracts from the layout with wire resistance and capacitance, at tt, ss_cold_low and ff_hot_high, and judges the figures that the bench prints against the specification's rows. The stimulus and the measurement of each bench are described below. The post scripts and the stress command are the project's own measurements, with tests in ``tests/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 20 28
+
+   * - Bench
+     - Stimulus
+     - Figures
+     - Measured by
+   * - settling
+     - Input steps of 0.3 to 1.5 V and back during hold
+     - ``settling_ns``
+     - ``emmfit.bench.settling``
+   * - pedestal
+     - DC inputs of 0.3, 0.9 and 1.5 V
+     - ``pedestal_mv``
+     - ``emmfit.bench.pedestal``
+   * - sfdr
+     - Sine of 9.6875 MHz (31/64 of 20 MHz), 1.2 Vpp around 0.9 V through 50 ohm, 64 held samples
+     - ``sfdr_db``, ``avg_current_ua``, ``spur_bin``, ``spur_harmonic``
+     - ``emmfit.bench.sfdr``
+   * - droop
+     - Holds at 0.3 V and 1.5 V of about 35 ns, with the input moved to the other end of its range 5 ns into each hold
+     - ``droop_mv``
+     - ``emmfit.bench.droop``
+   * - stress
+     - The sfdr bench's sine for eight track phases, then the settling bench's full-scale steps, with the clock started from hold
+     - ``max_pair_v``, ``max_forward_v``
+     - ``emmfit.bench.stress`` (a command bench)
+   * - predict
+     - Operating points of the sized gain-stage devices
+     - ``gm_error_pct``, ``ft_error_pct`` and their margins
+     - ``emmfit.bench.predict`` (a command bench)
+
+SFDR and supply current
+-----------------------
+
+The sfdr bench drives the block at 20 MS/s with a coherent sine in bin 31 of 64. The first four whole clock periods are skipped, so the boost capacitor and the hold capacitor start from their steady state. One held sample is taken in each of the next 64 periods, 0.5 ns before the clock's rising edge at 50 percent, which is the last instant of the hold phase. The post script takes the FFT of these samples with no window. It stops with an error unless the fundamental sits in one bin, which means that fin N / fs is a whole number, that the fundamental's bin is the largest, and that both neighbouring bins lie at least 40 dB below it (the leakage of an offset of 0.01 bin). SFDR is the fundamental over the largest other bin from 1 to N/2. The script names the bin of that spur and the harmonic whose alias lands there.
+
+The supply current is the charge drawn from vdd over the same whole periods, from the rising edge that starts the first sampled period to the one that ends the last, divided by their length.
+
+Because fin is 31/64 of the sample rate, the input repeats every 64 samples. The long form (``make sfdr-long``, 512 samples, not run in CI) therefore holds each of the 64 input phases eight times and gives the same spur in bin 16, where the second harmonic of bin 248 aliases.
+
+Terminal stress and forward bias
+--------------------------------
+
+The stress bench is a command bench, because it must read the extracted netlist to know which nets to judge. ``python3 -m emmfit.bench.stress benches/stress.sp`` writes the deck with the corner's models and the extracted netlist, runs it with every node saved, and reads the binary raw file. Magic renumbers the devices, so each transistor and capacitor is found from its line in the netlist, and each of its terminals is read at the net that the line names (the piece of a wire at that terminal, after the wire resistance). A net that has no vector in the raw file is an error.
+
+For each transistor the bench judges all six pairs of drain, gate, source and bulk, and for each MIM capacitor the voltage across its plates. ``max_pair_v`` is the largest magnitude over the run. The forward bias is judged for every drain and source junction, for each isolated p-well against its deep n-well (the bulk net of every n-channel device other than vss, against vdd, to which the layout ties the deep n-well), and for each n-well against the substrate. ``max_forward_v`` is the largest. The log lists the worst ten pairs with the extracted device, the schematic device whose nets match, the pair, the peak, its time and the total time above 1.95 V, and the worst five junctions. The wiring resistors and capacitors of the extraction are counted and not judged, because they are not devices.
+
+The sine joins the steps at its own minimum (0.3 V, zero slope) at 387.1 ns, inside a hold phase, through a behavioural source of time in the testbench. The steps come 10 ns into a hold phase and are each followed by a whole track phase.
+
+Droop
+-----
+
+The droop bench holds for about 35 ns, which leaves room for a 25 ns window in every hold phase. The window starts at the sampling instant, which is found in the waveform as the first time after the falling clock edge at which the gate of MS lies below both vin and vout. The input moves 5 ns into each hold, after the sampling instant at every corner, and the post script stops with an error where the move comes first or where the window reaches the next rising edge. ``droop_mv`` is the worst magnitude of the change of vout over the window. The log splits each droop into the step that the input move couples at once (vout 1 ns after the input has arrived less vout just before it leaves) and the rest, which is called the slope.
+
+How to run a bench
+------------------
+
+While designing, run one bench at one corner on the extracted netlist, for example::
+
+    signoff sim signoff/track_hold_20m.toml sfdr --corner ss_cold_low
+
+``--schematic`` runs it on the schematic netlist instead. ``make crossing`` runs the stress, sfdr and settling benches at ff, 1.89 V and 125 C with high R and C, a crossing of the specification's ranges that no corner of the configuration covers. It is defined in ``signoff/track_hold_20m_crossings.toml`` and is not run in CI.
+
+Results
+-------
+
+These figures come from ``signoff run signoff/track_hold_20m.toml`` of commit e709bee on 2026-12-25, on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold_low
+     - ff_hot_high
+     - Limit
+   * - sfdr_db
+     - 63.46
+     - 60.02
+     - 57.91
+     - at least 60
+   * - largest spur
+     - bin 2, harmonic 2
+     - bin 2, harmonic 2
+     - bin 2, harmonic 2
+     -
+   * - avg_current_ua
+     - 3.93
+     - 3.64
+     - 4.34
+     - at most 100
+   * - droop_mv
+     - 9.05
+     - 9.62
+     - 8.74
+     - at most 0.5
+   * - coupled step of the droop, up and down, mV
+     - +0.383, -0.383
+     - +0.342, -0.342
+     - +0.432, -0.431
+     -
+   * - max_pair_v
+     - 2.046 (M2 gate to bulk)
+     - 1.977 (M7 drain to bulk)
+     - 2.159 (M4 drain to bulk)
+     - at most 1.95
+   * - max_forward_v
+     - 0.709 (MS drain)
+     - 0.636 (MS drain)
+     - 0.650 (MS drain)
+     - stretch, at most 0.3
+
+The SFDR row fails at ff_hot_high, and the terminal voltage and droop rows fail at every corner. Each stays on ``signoff/pending`` with its cause until the switch terms resize the block.
+
+The droop is not leakage. phi falls after the gate of MS has let go, so the charge of CC_FALL reaches vout 0.3 to 0.5 ns after the sampling instant, inside the window. Once that edge has passed, vout is flat to a few microvolts, and a window started 2 ns after the sampling instant gave 0.38, 0.34 and 0.43 mV at tt, ss_cold_low and ff_hot_high in a scratch run of the same records. The specification's window is kept as written, so the cancellation of the pedestal must land by the sampling instant.
+
+At the start of every track phase, q rises above vdd while g is still near ground, and the pairs of M2 and M4 between q and g exceed 1.95 V for about 180 ps each time, with the peak after the full-scale step (2.158 V at ff_hot_high). The drain junction of MS is forward-biased by 0.64 to 0.71 V at the start of track after the up-step, because MB1 lifts w before vout follows, and the source junction of M2 (vdd above q) reaches 0.34 V at the start of hold at ff_hot_high.
+
+With CB halved (the fault half_boost_cap), SFDR fell to 54.41, 48.37 and 48.86 dB at tt, ss_cold_low and ff_hot_high in the same run. Sign-off can't count this as a catch while the unfaulted block misses the row, so the fault stays on ``signoff/pending``.
+
+The crossing of ff, 1.89 V and 125 C with high R and C (``make crossing`` on commit e709bee) gave SFDR of 58.10 dB, 4.74 uA, settling of 9.06 ns, ``max_pair_v`` of 2.159 V (M2 gate to bulk) and ``max_forward_v`` of 0.674 V.
+
+Second calculations
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Figure
+     - Compared with
+     - Test
+   * - sfdr_db
+     - A synthetic sampled sine with a second harmonic at -65 dBc gives 65 dB within 0.5 dB, and ngspice's own FFT of the same samples (a PWL source, ``linearize`` and ``fft`` with no window) gives the same bins and 65.000 dB.
+     - ``tests/test_sfdr.py``
+   * - avg_current_ua
+     - The bench run on a stand-in of 18 kohm from vdd to vss gives 100.0000 uA against 1.8 V / 18 kohm.
+     - ``tests/test_sfdr.py``
+   * - droop_mv
+     - The bench run on a stand-in with 0.5 fF from vin to vout and 1 pF on vout gives a coupled step of 0.5987 mV against 0.5997 mV by hand. On the extracted block at tt, 0.3424 fF from vin to vout over 1072.1 fF on vout, times the 1.2 V move, gives 0.3833 mV against 0.3827 mV from the bench (0.3421 against 0.3416 mV at ss_cold_low, 0.4322 against 0.4316 mV at ff_hot_high).
+     - ``tests/test_droop.py`` and a scratch run of the bench
+   * - max_pair_v, max_forward_v
+     - A stand-in with a planted 2.00 V pulse of 300 ps across one drain-gate pair reads back 2.00 V within 3 mV and 302.5 ps above 1.95 V within 5 ps, and planted forward biases of 0.25 V (p-channel drain) and 0.20 V (n-channel source) read back with their sense. On the schematic netlist at tt, the gate-to-drain voltage of MS in the middle of a track phase was 1.6245 V against 1.6443 V from the divider of CB against 15.5 fF on g and q plus the lag of vout.
+     - ``tests/test_stress.py``

@@ -46,7 +46,7 @@ Run the unit tests:
 
     make test
 
-`make` sweeps the lookup tables, reads the chip and size files, writes the schematic netlist with xschem, generates the devices with Magic, places and wires them with KLayout, and runs `signoff run signoff/track_hold_20m.toml`. Only a last line of SIGNOFF PASS from `signoff` means that the block is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, and `make` then still exits with 0. Until every row of `signoff/pending` is met, `make` ends in SIGNOFF OPEN, so the block is not signed off yet. Other targets build single steps: `make sizes` (sizes the gain cases into `build/sizing`, which sign-off holds against the committed `design/gain_cases.toml` and `doc/method_compare.rst`), `make design-sizes` (writes those two files again after a change of the cases or the tables), `make check` (reads the chip and size files), `make netlist`, `make devices`, `make layout` and `make png`.
+`make` sweeps the lookup tables, reads the chip and size files, writes the schematic netlist with xschem, generates the devices with Magic, places and wires them with KLayout, and runs `signoff run signoff/track_hold_20m.toml`. Only a last line of SIGNOFF PASS from `signoff` means that the block is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, and `make` then still exits with 0. Until every row of `signoff/pending` is met, `make` ends in SIGNOFF OPEN, so the block is not signed off yet. Other targets build single steps: `make sizes` (sizes the gain cases into `build/sizing`, which sign-off holds against the committed `design/gain_cases.toml` and `doc/method_compare.rst`), `make design-sizes` (writes those two files again after a change of the cases or the tables), `make check` (reads the chip and size files), `make netlist`, `make devices`, `make layout` and `make png`. `make sfdr-long` runs the SFDR bench with 512 held samples at every corner, and `make crossing` runs the stress, SFDR and settling benches at ff, 1.89 V and 125 C with high R and C. Neither runs in CI.
 
 The short cases of the design review run on the schematic netlist at one corner. Write the netlist with `make netlist` first, then run for example `python3 -m emmfit.review benches/review/boost_spread.sp --corner ss,1.62,-40,high,high`. After a change of the size file, `python3 -m emmfit.netlist design/track_hold_20m.toml --resize-drawn` writes the new sizes into the drawn schematic.
 
@@ -82,7 +82,18 @@ The predict bench gave these figures over the eleven gain cases in one `signoff 
 | gm_target_margin_pct, simulated gm over its target | 15.24 | 11.38 | 3.36 | at least 0 |
 | ft_target_margin_pct, simulated fT over its target | 12.07 | 18.15 | 3.22 | at least 0 |
 
-The SFDR, supply current, terminal voltage, droop, on-resistance prediction and noise figures are not measured yet, because their benches are not built.
+The SFDR, droop and stress benches gave these figures in one `signoff run signoff/track_hold_20m.toml` of commit e709bee. `doc/benches.rst` describes each bench and its second calculation.
+
+| Figure | tt | ss_cold_low | ff_hot_high | Limit |
+|---|---|---|---|---|
+| sfdr_db, 64 held samples at 9.6875 MHz | 63.46 | 60.02 | 57.91 | at least 60 |
+| avg_current_ua, from vdd over the same periods | 3.93 | 3.64 | 4.34 | at most 100 |
+| droop_mv, over 25 ns from the sampling instant | 9.05 | 9.62 | 8.74 | at most 0.5 |
+| max_pair_v, any terminal pair of any device | 2.046 | 1.977 | 2.159 | at most 1.95 |
+| max_forward_v, any junction (stretch row) | 0.709 | 0.636 | 0.650 | at most 0.3 |
+| sfdr_db with CB halved (fault half_boost_cap) | 54.41 | 48.37 | 48.86 | |
+
+The largest spur is the second harmonic at every corner. The droop is the charge of CC_FALL, which lands after the sampling instant, and the terminal voltage is exceeded between q and g at the start of track. SFDR, the terminal voltage and the droop stay on `signoff/pending` with these causes, and so does the fault, because sign-off can't count a catch on a row that already fails. The on-resistance prediction and the noise figure are not measured yet, because Emmfit does not predict on-resistance and the noise bench is not built.
 
 ## What is open
 
