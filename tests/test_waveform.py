@@ -2,7 +2,7 @@
 
 import pytest
 
-from emmfit.bench.waveform import MeasurementError, read_wrdata, value_at
+from emmfit.bench.waveform import MeasurementError, clock_phases, read_wrdata, value_at
 
 NAMES = "time v(clk) v(src) v(vout)\n"
 
@@ -55,3 +55,12 @@ def test_value_outside_the_record_fails():
     for at in (-1e-12, 2.001e-9):
         with pytest.raises(MeasurementError, match="lies outside the record"):
             value_at(time, values, at)
+
+
+def test_clock_phases_start_on_either_edge():
+    time = [0, 1, 2, 3, 4, 5, 6, 7, 8]
+    clock = [0, 0, 2, 2, 0, 0, 2, 2, 0]
+    tracks = clock_phases(time, clock, 2.0, rising=True)
+    holds = clock_phases(time, clock, 2.0, rising=False)
+    assert tracks == [(1.5, 3.5), (5.5, 7.5)]
+    assert holds == [(3.5, 5.5)]

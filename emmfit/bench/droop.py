@@ -2,7 +2,7 @@
 
 import sys
 
-from emmfit.bench.waveform import MeasurementError, crossings, post_inputs, post_parser, read_wrdata, value_at
+from emmfit.bench.waveform import MeasurementError, clock_phases, crossings, post_inputs, post_parser, read_wrdata, value_at
 
 WINDOW_S = 25e-9
 FULL_SCALE_FRACTION = 0.5
@@ -13,15 +13,11 @@ VECTORS = ("v(clk)", "v(src)", "v(vin)", "v(vout)", "v(xdut.g)")
 
 def hold_phases(time, clock, vdd):
     """(track start, hold start, hold end) of every whole hold phase, from clock edges at 50 percent."""
-    half = vdd / 2
-    falls = crossings(time, clock, half, rising=False)
-    rises = crossings(time, clock, half, rising=True)
+    rises = crossings(time, clock, vdd / 2, rising=True)
     phases = []
-    for fall in falls:
-        earlier = [rise for rise in rises if rise < fall]
-        later = [rise for rise in rises if rise > fall]
-        if later:
-            phases.append((earlier[-1] if earlier else time[0], fall, later[0]))
+    for start, end in clock_phases(time, clock, vdd, rising=False):
+        earlier = [rise for rise in rises if rise < start]
+        phases.append((earlier[-1] if earlier else time[0], start, end))
     return phases
 
 

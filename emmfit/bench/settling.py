@@ -3,7 +3,7 @@
 import math
 import sys
 
-from emmfit.bench.waveform import MeasurementError, crossings, post_inputs, post_parser, read_wrdata, value_at
+from emmfit.bench.waveform import MeasurementError, post_inputs, post_parser, read_wrdata, track_phases, value_at
 
 TOLERANCE = 1e-3
 FIT_WINDOW_S = 3e-9
@@ -47,19 +47,6 @@ def settling_time(time, vout, target, start, end, tolerance):
     intercept = mean_e - slope * mean_t
     crossing = (math.log(tolerance) - intercept) / slope
     return max(crossing, end) - start, True
-
-
-def track_phases(time, clock, vdd):
-    """(start, end) of every whole track phase, from clock edges at 50 percent."""
-    half = vdd / 2
-    rises = crossings(time, clock, half, rising=True)
-    falls = crossings(time, clock, half, rising=False)
-    phases = []
-    for rise in rises:
-        later = [fall for fall in falls if fall > rise]
-        if later:
-            phases.append((rise, later[0]))
-    return phases
 
 
 def measure(columns, vdd):

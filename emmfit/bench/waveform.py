@@ -55,6 +55,24 @@ def crossings(time, values, level, rising):
     return found
 
 
+def clock_phases(time, clock, vdd, rising):
+    """(start, end) of every whole phase that begins on a rising or a falling clock edge at 50 percent."""
+    half = vdd / 2
+    starts = crossings(time, clock, half, rising=rising)
+    ends = crossings(time, clock, half, rising=not rising)
+    phases = []
+    for start in starts:
+        later = [end for end in ends if end > start]
+        if later:
+            phases.append((start, later[0]))
+    return phases
+
+
+def track_phases(time, clock, vdd):
+    """(start, end) of every whole track phase, from clock edges at 50 percent."""
+    return clock_phases(time, clock, vdd, rising=True)
+
+
 def value_at(time, values, at):
     """Linear interpolation of values at one time inside the record."""
     if not time[0] <= at <= time[-1]:
