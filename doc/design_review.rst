@@ -156,24 +156,104 @@ Review of the gain sizing and the tables
      - Test or run
    * - M1
      - nfet_weak, lvt_weak and ota_1mhz are sized at L = 4 um, the end of the L axis, while their self-gain still rises.
-     - Not built yet. The L axis must go on to 8 um, and a case at an axis end or at its own bound must say so.
-     - None yet (``emmfit:length_search``).
+     - The L axis runs to 20.2 um, the longest length of the kit's cards for a 2 um finger, and the summary line and the size file (``l_limit``) say when L sits at an axis end or at a bound of the case. The three cases now sit at 12.375, 13.1 and 8.16 um (G12).
+     - ``tests/test_sizing.py::test_length_at_an_axis_end_or_bound_is_named`` and ``tests/test_lut_sweep.py::test_length_axis_ends_at_the_longest_card``.
    * - M2
      - At ss and 125 C the strong-inversion cases fall 4.5 to 4.7 percent short of their fT, and at fs and 125 C up to 1.4 percent.
      - Not built yet. Gain stages must be held at all fifteen process and temperature corners.
      - None yet (``emmfit:fifteen_corners``).
    * - M3
      - nfet_between_grid is sized at 1.25 um with self-gain 165.2, while the table's 0.75 um gives 166.4, because the samples of a bin skip its table lengths.
-     - Not built yet. Every table length of a bin must be a sample of the L search.
-     - None yet (``emmfit:length_search``).
+     - Every table length inside a bin is a sample of the L search, and nfet_between_grid holds L between 1.1 and 1.25 um with its own ``l_min_um`` (G13).
+     - ``tests/test_sizing.py::test_length_has_the_highest_self_gain_of_every_table_length[below_1_25]``.
    * - M4
      - The sizing takes any file in a table slot, and a change of the raw reader leaves every table up to date.
-     - Not built yet. The record must name every module that shapes the numbers, and every reader must check the record against its slot.
-     - None yet (``emmfit:table_records``).
+     - The record's code hash covers the sweep, the raw reader and the batch run, and ``emmfit size`` checks each table's record against its slot and the present kit and code (G3, G4).
+     - ``tests/test_table_records.py``.
    * - M5
      - The table's ron lies 0.5 to 1.0 percent above 1/slope at VDS = 0, while 1/gds at VDS = 0 agrees within 0.04 percent.
      - The switch terms will take 1/gds at VDS = 0 at the terminals, with the 5 mV figure as its second calculation. Not built yet.
      - ``tests/test_tables_second_calculation.py`` compares ron with the slope of a DC sweep. The switch terms are pending (``emmfit:switch_terms``).
+
+Review of the sizing's inputs and worst-corner picks
+----------------------------------------------------
+
+A review of the gain sizing and the tables on a clean clone found the cases below. The tests of G1 to G6, G12, G13 and G15 were also run on a worktree of commit 51a0e3b, the code before the fix, with the new tables, and each failed there except ``test_old_output_is_removed_after_a_garbled_request_is_read``, which holds behaviour that the old code had. Cases G7 to G11 are edits of the product code that left every test passing. Each was made in a scratch copy of the package after the fix, and the tests named in the row failed under it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+   * - G1
+     - ``python3 -m emmfit.cli size design/my_cases.toml`` without ``--out`` deleted the request file and then said it was not found, and so did ``--out`` equal to the request.
+     - An output or comparison path that is the request file (also through a link) is refused before anything is removed, and old outputs are removed only after the request has been read.
+     - ``tests/test_sizing.py::test_request_inside_design_without_out_is_kept``, ``test_output_that_is_the_request_is_refused``, ``test_output_linked_to_the_request_is_refused`` and ``test_old_output_is_removed_after_a_garbled_request_is_read``.
+   * - G2
+     - A case with ``l_min_um = 0.201`` and ``l_max_um = 0.204`` was sized at L = 0.2 um with exit 0, and a negative ``l_min_um`` was accepted.
+     - Each bin is cut to the grid lengths between the bounds, a case with none fails and writes nothing, and a bound that is not positive is a request error.
+     - ``tests/test_sizing.py::test_length_bins_keep_to_the_bounds_and_the_grid``, ``test_no_grid_length_between_the_bounds_fails``, ``test_request_with_no_grid_length_between_its_bounds_writes_nothing`` and ``test_length_bound_that_is_not_positive_fails``.
+   * - G3
+     - ``emmfit size`` took any file in a table slot: the pfet table as the nfet one, the ff table as the tt one, or a table of older sweep code.
+     - ``emmfit.lut.current.checked_table`` compares the record with the slot and the present kit and code, and the sizing stops with the file and each difference.
+     - ``tests/test_table_records.py::test_table_of_another_device_or_corner_stops_the_sizing`` and ``test_table_of_other_sweep_code_stops_the_sizing``.
+   * - G4
+     - Doubling every value that ``emmfit/lut/raw.py`` returns left all nine tables up to date.
+     - The code hash covers ``emmfit/lut/sweep.py``, ``emmfit/lut/raw.py`` and ``emmfit/ngspice.py``.
+     - ``tests/test_table_records.py::test_doubled_raw_reader_makes_every_table_stale`` makes that edit in a copy of the package and finds all nine tables stale, after finding them up to date in an unedited copy.
+   * - G5
+     - ``--out`` naming a folder ended in an IsADirectoryError traceback, and ``--out`` under a file in a FileExistsError traceback.
+     - Both are refused in one line before the sizing starts, and a write that fails for another reason is one line too.
+     - ``tests/test_sizing.py::test_output_that_is_no_file_fails_in_one_line``.
+   * - G6
+     - ``ft_hz = 1.0`` said that the fastest point was 938.3 Hz, and 50 GHz failed at tt while ff_hot_high (51.1 GHz at its fastest) falls short.
+     - A target below the fT at VGS = 0 at every length is named as such. A target that some corner can't reach names the corner of the least fastest point and lists every corner's.
+     - ``tests/test_sizing.py::test_target_below_the_ft_at_zero_vgs_names_that_cause``, ``test_target_that_only_the_hot_corner_misses_names_that_corner`` and ``test_target_above_the_fastest_point_fails_with_its_message``.
+   * - G7
+     - The corner check compared the slowest fT with the bare target (``request.ft``), which left nfet_strong at +2.3 percent and pfet_strong at +2.7 percent.
+     - No fix needed in the product. The tests hold the margin at every corner.
+     - ``tests/test_sizing.py::test_every_corner_keeps_the_margin_on_both_targets``. Under the edit it failed for both cases, with 4 other tests.
+   * - G8
+     - ``low = min(low, l_min)`` in ``length_bins`` ignored the lower bound.
+     - No fix needed in the product. Tests now size with ``l_min_um``.
+     - ``tests/test_sizing.py::test_lower_length_bound_holds`` and ``test_length_bins_keep_to_the_bounds_and_the_grid``. Under the edit 8 tests failed.
+   * - G9
+     - The worst-gm or slowest-fT corner replaced by the last corner of the list passed, because ff_hot_high is last and worst in every case.
+     - No fix needed in the product. The sizing is run with the worst corner first, in the middle and last.
+     - ``tests/test_sizing.py::test_worst_corners_are_found_in_any_order``. Under the worst-gm edit it failed with the worst corner first and in the middle (weak case), and under the slowest-fT edit for both cases in the same two orders.
+   * - G10
+     - The interpolation's ends swapped in the reader's branch for figures that are not all positive, or the VDS > 0 mask dropped from gm/ID, passed every test.
+     - No fix needed in the product. Tests on made-up tables with a sign change of cgd in L and in VGS, and with leakage at VDS = 0.
+     - ``tests/test_lut_table.py::test_figure_changing_sign_between_lengths_is_linear_in_l``, ``test_figure_changing_sign_between_vgs_points_is_linear_in_vgs`` and ``test_gm_id_of_a_leaky_table_has_no_value_at_vds_zero``. Each of five edits (ends swapped, weights exchanged, in L and in VGS, and the mask dropped) failed at least one of them.
+   * - G11
+     - ``worst_figures`` picking the greatest fT passed, and nothing tested ``comparison_text`` or ``summary``.
+     - No fix needed in the product. The comparison text, the summary line and the size file are tested on made-up results, with the least gm and fT first, in the middle and last, and with ties in both orders. The percent form of the fT margin gives way to the multiple at 99.95 percent, where it would print +100.0 %.
+     - ``tests/test_sizing_report.py``. Under the greatest-fT edit of ``worst_figures`` 15 of its 22 tests failed, and under a greatest-gm edit of ``summary`` 5.
+   * - G12
+     - nfet_weak, lvt_weak and ota_1mhz were sized at L = 4 um, the end of the axis, while ota_1mhz's self-gain still rose from 192 at 3 um to 239 at 4 um.
+     - As M1. The nine tables in CI have 22 lengths.
+     - As M1. ``tests/test_sizing_second_simulation.py`` holds the three new sizes against fresh points (within 1.2 percent).
+   * - G13
+     - nfet_between_grid was sized at 1.25 um (self-gain 165.2) while the table's 0.75 um gives 166.4.
+     - As M3.
+     - As M3, and ``tests/test_sizing.py::test_length_bound_between_grid_points_is_taken``.
+   * - G14
+     - ``doc/method.rst`` gave 26.2 and 19.8 as the cap of gm/ID for nfet_01v8, which holds at L = 0.5 um only, and 56.8 GHz without its bias.
+     - ``doc/method.rst`` names the review case, the length and the bias of the first two, the tables' caps over every length (28.5 and 21.2), and the bias of the fastest point.
+     - Read from the tables of this release at VDS = 0.9 V and VSB = 0.
+   * - G15
+     - ``emmfit size chips/gain_cases.toml``, as the README wrote it, gave "command not found", since nothing installs a console script.
+     - ``emmfit/__main__.py``, and the README writes ``python3 -m emmfit size chips/gain_cases.toml``.
+     - ``tests/test_sizing.py::test_command_runs_as_python_module``.
+   * - G16
+     - The comparisons of capacitances and charges in ``tests/test_lut_table.py``, and of gm and cgg in ``tests/test_predict.py``, kept pytest.approx's absolute tolerance of 1e-12, so any femtofarad value passed them.
+     - Those comparisons set ``abs=0``.
+     - ``tests/test_lut_table.py`` and ``tests/test_predict.py::test_printed_values_are_read_with_signs_mirrored``.
+
+The listed miss of ``tests/test_sizing_second_simulation.py`` (lvt_strong at L = 0.21 um, 3.6 percent of current) stays an expected failure and is listed on ``signoff/pending`` as ``emmfit:second_simulation_lvt_strong``.
 
 Review of the third turn's plan changes
 ---------------------------------------

@@ -6,17 +6,24 @@ Emmfit sizes a gain-stage transistor from two numbers that the circuit sets, its
 The method
 ----------
 
-``emmfit size chips/gain_cases.toml`` reads the lookup tables of each corner of the specification (see ``doc/tables.rst``) and sizes every case in these steps:
+``python3 -m emmfit size chips/gain_cases.toml`` reads the lookup tables of each corner of the specification (see ``doc/tables.rst``), refuses a table whose record does not match its slot and the present kit and code, and sizes every case in these steps:
 
 1. At the design corner (tt), for each L, the VGS at which fT reaches the target is found by bisection, rising from weak inversion, so the root lies on the monotone part of fT(gm/ID). An L whose fastest point stays below the target has no solution.
-2. The L of highest self-gain gm/gds is taken. Each model bin of the table is sampled at seven lengths, the best sample is refined by a golden-section search with the tables' interpolation in L, and the result is put on the kit's 5 nm grid. L never crosses a bin edge, and the case may bound it (``l_min_um``, ``l_max_um``).
+2. The L of highest self-gain gm/gds is taken. Each model bin of the table is sampled at seven log-spaced lengths and at the table's own lengths inside it, the best sample is refined by a golden-section search with the tables' interpolation in L, and the result is put on the kit's 5 nm grid. L never crosses a bin edge, and the case may bound it (``l_min_um``, ``l_max_um``). Each bin is cut to the grid lengths between the bounds, so L never leaves them. The L axis runs from 0.15 to 20.2 um, and where L sits at an end of it or at a bound of the case, the summary line says which (for example ``L at its bound l_max_um``) and the size file gives it as ``l_limit``.
 3. The current density ID/W at that point is kept, and the device gets the whole number of 2 um fingers that meets the gm target. ID is the fingers' width times the density.
 4. With ID and W held, the VGS of each corner is found where the corner's table carries the same density, and gm, fT, gm/ID and the self-gain are read there. The corner of lowest gm is the worst-gm corner.
 5. Where fT falls short at some corner, the design target is raised by the shortfall and steps 1 to 4 run again, at most 12 times. Where gm falls short, fingers and current are scaled together, so the density, and with it fT and gm/ID, stay as they are, until the worst-gm corner meets the target.
 
-Widening a device at a fixed current can't restore gm. In strong inversion gm grows only as the root of W while fT falls, and in weak inversion gm/ID is capped by the temperature (26.2 at 27 C and 19.8 at 125 C for one finger of nfet_01v8), so step 5 raises the current instead. Every case is sized ``margin_pct`` above both targets (3 percent in ``chips/gain_cases.toml``) to leave room for the tables' interpolation error.
+Widening a device at a fixed current can't restore gm. In strong inversion gm grows only as the root of W while fT falls, and in weak inversion gm/ID is capped by the temperature, so step 5 raises the current instead. One 2 um finger of nfet_01v8 at L = 0.5 um, VDS = 0.9 V and VSB = 0 reached a gm/ID of at most 26.2 at tt and 19.8 at ff_hot_high in the review case ``benches/review/gm_corners.sp``, which sweeps VGS from 0.05 to 1.2 V. Over every length of the tables at the same bias the cap is 28.5 at tt, 27 C (L = 1 um, VGS = 0.125 V) and 21.2 at ff, 125 C (L = 0.185 um, VGS = 0.225 V). Every case is sized ``margin_pct`` above both targets (3 percent in ``chips/gain_cases.toml``) to leave room for the tables' interpolation error.
 
-A case that can't be met stops ``emmfit size`` with a message that names the case, the corner and the best figure reached, and no size file is written. This happens for an fT above the fastest point of the table (56.8 GHz for nfet_01v8 at L = 0.15 um at tt), for an fT that some corner still misses after 12 raises, and for a gm that needs more than ``max_fingers`` fingers.
+A case that can't be met stops ``emmfit size`` with a message that names the case, the corner and the best figure reached, and no size file is written. This happens in these cases:
+
+- an fT above the fastest point that some corner reaches at any allowed length. The message names the corner whose fastest point lies furthest below the target and gives the fastest point of every corner. For nfet_01v8 at VDS = 0.9 V and VSB = 0 these are 56.8 GHz at tt (L = 0.15 um, VGS = 1.55 V), 61.9 GHz at ss_cold_low and 51.1 GHz at ff_hot_high, so a target of 50 GHz with its 3 percent margin fails at ff_hot_high.
+- an fT below the fT at VGS = 0 at every allowed length, where the device would sit below the table's lowest bias (``ft_hz = 1.0``, say).
+- no length on the 5 nm grid between ``l_min_um`` and ``l_max_um`` (0.201 and 0.204 um, say).
+- an fT that some corner still misses after 12 raises, and a gm that needs more than ``max_fingers`` fingers.
+
+The command also stops, before it reads any table, on an output path that is the request file (``--out`` left out for a request inside ``design/`` names the request itself), that is a folder, or that lies under a file. It reads the request before it removes an old output, and a failed run leaves no output.
 
 Cases and sizes
 ---------------
@@ -39,9 +46,11 @@ Each ``[[case]]`` of the request file holds these keys. The file also names the 
    * - margin_pct, max_fingers
      - optional, in place of the file's defaults
 
-``design/gain_cases.toml`` is written by the command and says so in its first line. For each case it holds L, the finger count before and after step 5, ID, the raised fT target and the worst-gm corner, and at every corner VGS, gm, fT, gm/ID, the self-gain and the margin to each target in percent. ``make design-sizes`` writes it and ``doc/method_compare.rst`` again after a change of the cases or the tables. ``make sizes`` writes both into ``build/sizing``, and sign-off requires them to equal the committed files.
+``design/gain_cases.toml`` is written by the command and says so in its first line. For each case it holds L with ``l_limit`` (empty, or the axis ends and bounds that L sits at: ``axis_start``, ``axis_end``, ``l_min_um``, ``l_max_um``), the finger count before and after step 5, ID, the raised fT target and the worst-gm corner, and at every corner VGS, gm, fT, gm/ID, the self-gain and the margin to each target in percent. ``make design-sizes`` writes it and ``doc/method_compare.rst`` again after a change of the cases or the tables. ``make sizes`` writes both into ``build/sizing``, and sign-off requires them to equal the committed files.
 
-The cases of ``chips/gain_cases.toml`` put each device in weak, moderate and strong inversion. ``ota_1mhz`` is the input pair of the reference's 1 MHz OTA (slide Design Example: 1MHz OTA), 31.4 uS into 5 pF with fT at 10 MHz. ``nfet_between_grid`` holds L to 1.25 um, midway between the table's 1.005 and 1.5 um, so that its figures come from the interpolation in L.
+The cases of ``chips/gain_cases.toml`` put each device in weak, moderate and strong inversion. ``ota_1mhz`` is the input pair of the reference's 1 MHz OTA (slide Design Example: 1MHz OTA), 31.4 uS into 5 pF with fT at 10 MHz. ``nfet_between_grid`` holds L between 1.1 and 1.25 um, between the table's 1.005 and 1.5 um, so that its figures come from the interpolation in L. Without ``l_min_um`` the search would take the table's own 0.75 um, whose self-gain at the fT target is higher.
+
+Taking the L axis from 4 to 20.2 um and sampling the table's own lengths changed three sizes in ``design/gain_cases.toml``. nfet_weak went from 4 um and 18 fingers to 12.375 um and 5 fingers, lvt_weak from 4 um and 19 fingers to 13.1 um and 5 fingers, and ota_1mhz from 4 um and 14 fingers to 8.16 um and 7 fingers. Their self-gain at tt rose from 228.7 to 444.9, 133.3 to 169.5 and 238.6 to 249.9, and their current from 1.20 to 1.95 uA, 1.09 to 2.10 uA and 1.95 to 3.20 uA. The current rises because a longer device needs a lower gm/ID to keep its fT, and the method trades current for self-gain at a fixed fT. Every other case kept its size.
 
 The predict bench
 -----------------
@@ -57,11 +66,12 @@ The table below sizes each case twice from the same tables. By habit, the device
 
 .. include:: method_compare.rst
 
-By habit, every case misses gm at ff_hot_high by 9.7 to 11.0 percent, because gm/ID falls with temperature at a fixed current. The strong-inversion cases miss fT by 79 to 89 percent, because L = 0.5 um is too long for them, and Emmfit spends 1.9 to 2.8 times the habit's current to reach it. The weak-inversion cases and ``ota_1mhz`` reach 363 to 846 times the fT they need and spend 1.66 to 2.04 times Emmfit's current for it. The widths of the habit's weak-inversion devices, about 0.25 um, also lie below the kit's 0.42 um, and their figures scale one 2 um finger's, so they leave out the narrow-width effect.
+By habit, every case misses gm at ff_hot_high by 9.7 to 11.0 percent, because gm/ID falls with temperature at a fixed current. The strong-inversion cases miss fT by 79 to 89 percent, because L = 0.5 um is too long for them, and Emmfit spends 1.9 to 2.8 times the habit's current to reach it. The weak-inversion cases and ``ota_1mhz`` reach 363 to 846 times the fT they need and spend 0.98 to 2.04 times Emmfit's current for it. Emmfit spends about the habit's current on nfet_weak, lvt_weak and ota_1mhz at 8.16 to 13.1 um, where the self-gain is far higher, and half of it on pfet_weak, which its bound holds at 0.5 um. The widths of the habit's weak-inversion devices, about 0.25 um, also lie below the kit's 0.42 um, and their figures scale one 2 um finger's, so they leave out the narrow-width effect.
 
 Limits
 ------
 
 - Every finger is 2 um wide, the tables' finger width. The least current at a given density is one finger's, so a small gm in strong inversion can be met with room to spare (``lvt_moderate`` has 13 percent of gm margin at its worst corner for that reason).
-- The self-gain is interpolated linearly in L, so its maximum over L tends to fall on a table length.
+- The self-gain is interpolated linearly in L, so its maximum over L tends to fall on a table length, which is why every table length is a sample of the search.
+- The bins above 4 um hold three table lengths each (4.005, 6 and 8 um, and 8.005, 12 and 20.2 um). At the sizes of nfet_weak (12.375 um), lvt_weak (13.1 um) and ota_1mhz (8.16 um) the current and self-gain agreed with fresh points within 1.2 percent (``tests/test_sizing_second_simulation.py``).
 - Between 0.185 and 0.25 um a model bin holds only two table lengths. At L = 0.21 um at ff_hot_high the table's current lay 3.6 percent below a fresh point at the sized VGS (``tests/test_sizing_second_simulation.py``, kept as a listed miss).

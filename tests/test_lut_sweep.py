@@ -19,7 +19,7 @@ from test_lut_raw import write_raw
 REPOSITORY = Path(__file__).resolve().parent.parent
 KIT_EDGES = (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 20.2)
 KIT_BINS = tuple(zip(KIT_EDGES, KIT_EDGES[1:]))
-ADDED_LENGTHS = (0.185, 0.255, 0.505, 1.005, 2.005)
+ADDED_LENGTHS = (0.185, 0.255, 0.505, 1.005, 2.005, 4.005, 8.0, 8.005, 20.2)
 
 # Three bins of the finger's subcircuit, and a neighbour whose cards must not be read
 MODELS = """\
@@ -111,6 +111,11 @@ def test_length_axis_of_kit():
 
 def test_length_axis_adds_only_inner_edges():
     assert length_axis([(0.15, 0.18), (0.18, 0.25)], (0.15, 0.2, 0.25)) == (0.15, 0.18, 0.185, 0.2, 0.25)
+
+
+def test_length_axis_ends_at_the_longest_card():
+    assert length_axis([(0.15, 0.18), (0.18, 0.25)], (0.15, 0.2)) == (0.15, 0.18, 0.185, 0.2, 0.25)
+    assert length_axis(KIT_BINS)[-1] == max(high for _, high in KIT_BINS) == 20.2
 
 
 @pytest.mark.parametrize("bins, lengths, outside", [

@@ -25,7 +25,7 @@ def stored(name, length, vsb, vds, vgs):
 # Grid points and derived figures
 @pytest.mark.parametrize("name", ["id", "gm", "gds", "cgg", "vth", "qg"])
 def test_grid_point_gives_stored_value(table, name):
-    assert table.lookup(name, 0.35, 1.0, 1.0, 0.9) == pytest.approx(stored(name, 0.35, 0.9, 1.0, 1.0), rel=1e-12)
+    assert table.lookup(name, 0.35, 1.0, 1.0, 0.9) == pytest.approx(stored(name, 0.35, 0.9, 1.0, 1.0), rel=1e-12, abs=0)
 
 
 def test_derived_figures_by_hand(table):
@@ -33,23 +33,23 @@ def test_derived_figures_by_hand(table):
     gm = stored("gm", 0.35, 0.0, 1.0, 1.5)
     cgg = stored("cgg", 0.35, 0.0, 1.0, 1.5)
     gds = stored("gds", 0.35, 0.0, 1.0, 1.5)
-    assert table.lookup("gm_id", 0.35, 1.5, 1.0, 0.0) == pytest.approx(gm / current, rel=1e-12)
-    assert table.lookup("id_w", 0.35, 1.5, 1.0, 0.0) == pytest.approx(current / FINGER_WIDTH, rel=1e-12)
-    assert table.lookup("ft", 0.35, 1.5, 1.0, 0.0) == pytest.approx(gm / (2 * math.pi * cgg), rel=1e-12)
-    assert table.lookup("gm_gds", 0.35, 1.5, 1.0, 0.0) == pytest.approx(gm / gds, rel=1e-12)
+    assert table.lookup("gm_id", 0.35, 1.5, 1.0, 0.0) == pytest.approx(gm / current, rel=1e-12, abs=0)
+    assert table.lookup("id_w", 0.35, 1.5, 1.0, 0.0) == pytest.approx(current / FINGER_WIDTH, rel=1e-12, abs=0)
+    assert table.lookup("ft", 0.35, 1.5, 1.0, 0.0) == pytest.approx(gm / (2 * math.pi * cgg), rel=1e-12, abs=0)
+    assert table.lookup("gm_gds", 0.35, 1.5, 1.0, 0.0) == pytest.approx(gm / gds, rel=1e-12, abs=0)
 
 
 def test_ron_takes_no_drain_bias(table):
     entry = record()
     expected = arrays(entry)["ron"][entry["axes"]["l"].index(0.15), 0, entry["axes"]["vgs"].index(2.0)]
-    assert table.lookup("ron", 0.15, 2.0, vsb=0.0) == pytest.approx(expected, rel=1e-12)
+    assert table.lookup("ron", 0.15, 2.0, vsb=0.0) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 # Interpolation in L
 def test_power_law_in_l_is_exact_between_points(table):
     for length in (0.165, 0.25, 0.6):
-        assert table.lookup("cgg", length, 1.0, 1.0, 0.0) == pytest.approx(1e-14 * length, rel=1e-9)
-        assert table.lookup("gds", length, 0.0, 1.0, 0.0) == pytest.approx(1e-6 / length ** 2, rel=1e-9)
+        assert table.lookup("cgg", length, 1.0, 1.0, 0.0) == pytest.approx(1e-14 * length, rel=1e-9, abs=0)
+        assert table.lookup("gds", length, 0.0, 1.0, 0.0) == pytest.approx(1e-6 / length ** 2, rel=1e-9, abs=0)
 
 
 def test_three_points_of_a_bin_are_used(tmp_path):
@@ -61,7 +61,7 @@ def test_three_points_of_a_bin_are_used(tmp_path):
     values["cgg"] = bent
     table = load_table(write_table(tmp_path / "bent.npz", entry, values))
     exact = 1e-14 * math.exp(0.3 * math.log(0.25) ** 2)
-    assert table.lookup("cgg", 0.25, 1.0, 1.0, 0.0) == pytest.approx(exact, rel=1e-9)
+    assert table.lookup("cgg", 0.25, 1.0, 1.0, 0.0) == pytest.approx(exact, rel=1e-9, abs=0)
     straight = math.exp(lagrange([math.log(0.185), math.log(0.35)],
                                  [math.log(1e-14 * math.exp(0.3 * math.log(value) ** 2)) for value in (0.185, 0.35)],
                                  math.log(0.25)))
@@ -73,15 +73,15 @@ def test_third_point_never_from_another_bin(tmp_path):
     values = arrays(entry)
     values["cgg"][:2] *= 1e3
     table = load_table(write_table(tmp_path / "other_bin.npz", entry, values))
-    assert table.lookup("cgg", 0.25, 1.0, 1.0, 0.0) == pytest.approx(1e-14 * 0.25, rel=1e-9)
-    assert table.lookup("cgg", 0.165, 1.0, 1.0, 0.0) == pytest.approx(1e3 * 1e-14 * 0.165, rel=1e-9)
+    assert table.lookup("cgg", 0.25, 1.0, 1.0, 0.0) == pytest.approx(1e-14 * 0.25, rel=1e-9, abs=0)
+    assert table.lookup("cgg", 0.165, 1.0, 1.0, 0.0) == pytest.approx(1e3 * 1e-14 * 0.165, rel=1e-9, abs=0)
 
 
 def test_linear_figures_are_linear_in_l(table):
-    assert table.lookup("vth", 0.25, 1.0, 1.0, 0.0) == pytest.approx(0.5 + 0.01 * 0.25, rel=1e-12)
+    assert table.lookup("vth", 0.25, 1.0, 1.0, 0.0) == pytest.approx(0.5 + 0.01 * 0.25, rel=1e-12, abs=0)
     low, high = (table.lookup("gm_id", length, 1.0, 1.0, 0.0) for length in (0.185, 0.35))
     weight = (0.25 - 0.185) / (0.35 - 0.185)
-    assert table.lookup("gm_id", 0.25, 1.0, 1.0, 0.0) == pytest.approx(low + weight * (high - low), rel=1e-12)
+    assert table.lookup("gm_id", 0.25, 1.0, 1.0, 0.0) == pytest.approx(low + weight * (high - low), rel=1e-12, abs=0)
 
 
 def test_lookup_between_the_points_of_a_bin_edge_fails(table):
@@ -90,8 +90,8 @@ def test_lookup_between_the_points_of_a_bin_edge_fails(table):
 
 
 def test_lookup_at_a_bin_edge_takes_its_own_point(table):
-    assert table.lookup("cgg", 0.18, 1.0, 1.0, 0.0) == pytest.approx(1e-14 * 0.18, rel=1e-12)
-    assert table.lookup("cgg", 0.185, 1.0, 1.0, 0.0) == pytest.approx(1e-14 * 0.185, rel=1e-12)
+    assert table.lookup("cgg", 0.18, 1.0, 1.0, 0.0) == pytest.approx(1e-14 * 0.18, rel=1e-12, abs=0)
+    assert table.lookup("cgg", 0.185, 1.0, 1.0, 0.0) == pytest.approx(1e-14 * 0.185, rel=1e-12, abs=0)
 
 
 # Interpolation in bias
@@ -101,14 +101,14 @@ def test_exponential_in_vgs_is_exact_in_the_logarithm(tmp_path):
     vgs = np.array(entry["axes"]["vgs"])[None, None, None, :]
     values["gm"] = 1e-9 * np.exp(vgs / 0.05) * np.ones_like(values["gm"])
     table = load_table(write_table(tmp_path / "exponential.npz", entry, values))
-    assert table.lookup("gm", 0.35, 0.7, 1.0, 0.0) == pytest.approx(1e-9 * math.exp(0.7 / 0.05), rel=1e-9)
+    assert table.lookup("gm", 0.35, 0.7, 1.0, 0.0) == pytest.approx(1e-9 * math.exp(0.7 / 0.05), rel=1e-9, abs=0)
 
 
 def test_figure_through_zero_is_linear_in_bias(table):
     low = stored("id", 0.35, 0.0, 0.0, 1.5)
     high = stored("id", 0.35, 0.0, 0.005, 1.5)
     assert low == 0
-    assert table.lookup("id", 0.35, 1.5, 0.0025, 0.0) == pytest.approx(0.5 * high, rel=1e-9)
+    assert table.lookup("id", 0.35, 1.5, 0.0025, 0.0) == pytest.approx(0.5 * high, rel=1e-9, abs=0)
 
 
 def test_figure_without_value_fails(table):
@@ -139,7 +139,7 @@ def test_bias_that_is_no_number_fails(table, value):
 
 
 def test_bias_as_numpy_number(table):
-    assert table.lookup("id", 0.35, np.float32(1.0), np.int64(1), 0.9) == pytest.approx(stored("id", 0.35, 0.9, 1.0, 1.0), rel=1e-12)
+    assert table.lookup("id", 0.35, np.float32(1.0), np.int64(1), 0.9) == pytest.approx(stored("id", 0.35, 0.9, 1.0, 1.0), rel=1e-12, abs=0)
 
 
 def test_unknown_figure_fails(table):
@@ -242,3 +242,73 @@ def test_table_without_record_fails(tmp_path):
         load_table(path)
     with pytest.raises(TableError, match=r"no_record.npz: garbled table \(no record\)"):
         read_record(path)
+
+
+# Figures that change sign
+def grid(entry):
+    """L and VGS at every point of the table."""
+    axes = entry["axes"]
+    length, _, _, vgs = np.meshgrid(*(np.array(axes[name], dtype=float) for name in ("l", "vsb", "vds", "vgs")),
+                                    indexing="ij")
+    return length, vgs
+
+
+@pytest.mark.parametrize("lower,upper", [(0.15, 0.18), (0.185, 0.35)])
+def test_figure_changing_sign_between_lengths_is_linear_in_l(tmp_path, lower, upper):
+    """cgd goes from -0.1 fF to +0.5 fF between two lengths of one bin, as pfet_01v8 cgd does at ff.
+
+    Every comparison sets abs=0, because the default absolute tolerance of pytest.approx (1e-12)
+    would pass any capacitance."""
+    entry = record()
+    values = arrays(entry)
+    length, _ = grid(entry)
+    values["cgd"] = np.where(length == lower, -1e-16, np.where(length == upper, 5e-16, 1e-15))
+    table = load_table(write_table(tmp_path / "cgd_sign.npz", entry, values))
+
+    # Look up a quarter of the way from the lower length
+    expected = -1e-16 + 0.25 * (5e-16 - -1e-16)
+    assert expected == pytest.approx(0.5e-16, rel=1e-12, abs=0)
+    assert table.lookup("cgd", lower + 0.25 * (upper - lower), 1.0, 1.0, 0.0) == pytest.approx(expected, rel=1e-9, abs=0)
+
+    # Look up three quarters of the way
+    expected = -1e-16 + 0.75 * (5e-16 - -1e-16)
+    assert table.lookup("cgd", lower + 0.75 * (upper - lower), 1.0, 1.0, 0.0) == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_figure_changing_sign_between_vgs_points_is_linear_in_vgs(tmp_path):
+    """cgd = 1 fF/V x (VGS - 0.6 V) crosses zero between the 0.5 and 1.0 V points."""
+    entry = record()
+    values = arrays(entry)
+    _, vgs = grid(entry)
+    values["cgd"] = 1e-15 * (vgs - 0.6)
+    table = load_table(write_table(tmp_path / "cgd_vgs.npz", entry, values))
+
+    # Look up a quarter and three quarters of the way from 0.5 V
+    assert table.lookup("cgd", 0.35, 0.625, 1.0, 0.0) == pytest.approx(0.75 * -1e-16 + 0.25 * 4e-16, rel=1e-9, abs=0)
+    assert table.lookup("cgd", 0.35, 0.875, 1.0, 0.0) == pytest.approx(0.25 * -1e-16 + 0.75 * 4e-16, rel=1e-9, abs=0)
+
+
+# gm/ID without drain bias
+def leaky(tmp_path):
+    """A table whose current and gm stay positive at VDS = 0, as junction leakage makes them."""
+    entry = record()
+    values = arrays(entry)
+    values["id"] = values["id"] + 1e-12
+    values["gm"] = values["gm"] + 1e-11
+    return entry, values, load_table(write_table(tmp_path / "leaky.npz", entry, values))
+
+
+def test_gm_id_of_a_leaky_table_has_no_value_at_vds_zero(tmp_path):
+    entry, values, table = leaky(tmp_path)
+    index = (entry["axes"]["l"].index(0.35), 0, entry["axes"]["vds"].index(0.0), entry["axes"]["vgs"].index(1.0))
+    assert values["id"][index] > 0 and values["gm"][index] > 0
+    with pytest.raises(TableError, match=r"leaky.npz: gm_id has no value at L = 0.35 um"):
+        table.lookup("gm_id", 0.35, 1.0, 0.0, 0.0)
+    with pytest.raises(TableError, match="gm_id has no value"):
+        table.lookup("gm_id", 0.35, 1.0, 0.0025, 0.0)
+
+
+def test_gm_id_of_a_leaky_table_has_a_value_at_5_mv(tmp_path):
+    entry, values, table = leaky(tmp_path)
+    index = (entry["axes"]["l"].index(0.35), 0, entry["axes"]["vds"].index(0.005), entry["axes"]["vgs"].index(1.0))
+    assert table.lookup("gm_id", 0.35, 1.0, 0.005, 0.0) == pytest.approx(values["gm"][index] / values["id"][index], rel=1e-12)

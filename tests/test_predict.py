@@ -187,8 +187,8 @@ def test_printed_values_are_read_with_signs_mirrored():
     first, second = read_points(OUTPUT, DEVICES_READ)
     assert first.vgs == pytest.approx(0.80053) and first.current == pytest.approx(3.48446e-5)
     assert second.vgs == pytest.approx(1.10055) and second.current == pytest.approx(2.21129e-6)
-    assert second.gm == pytest.approx(2.78153e-5)
-    assert second.cgg == pytest.approx(3.27044e-8 / (2 * math.pi * 1e6))
+    assert second.gm == pytest.approx(2.78153e-5, abs=0)
+    assert second.cgg == pytest.approx(3.27044e-8 / (2 * math.pi * 1e6), abs=0)
     assert first.instance == {"vth": pytest.approx(0.605542)}
 
 

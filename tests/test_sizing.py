@@ -1,6 +1,8 @@
 """Gain-stage sizing on the swept tables."""
 
 import math
+import subprocess
+import sys
 import tomllib
 from dataclasses import replace
 from pathlib import Path
@@ -11,15 +13,16 @@ from emmfit.lut.sweep import DEVICES, Corner, table_path
 from emmfit.lut.table import load_table
 from emmfit.sizing import __main__ as command
 from emmfit.sizing.cases import load_cases
-from emmfit.sizing.gain import (CornerFigures, Request, SizingError, ft_root, length_bins, size, size_by_habit,
-                                solve_length, worst_gm_corner)
-from emmfit.sizing.report import design_text
+from emmfit.sizing.gain import (LIMIT_NAMES, CornerFigures, Request, SizingError, ft_root, length_bins, size,
+                                size_by_habit, solve_length, worst_gm_corner)
+from emmfit.sizing.report import design_text, summary
 from fresh_points import TABLES
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CORNERS = {"tt": Corner("tt", 27), "ss_cold_low": Corner("ss", -40), "ff_hot_high": Corner("ff", 125)}
 NAMES = list(CORNERS)
-WEAK = Request("weak", "nfet_01v8", 20e-6, 5e6, 0.9, 0.0, margin_pct=3.0)
+# Held to 4 um, where the device sits in weak inversion at tt
+WEAK = Request("weak", "nfet_01v8", 20e-6, 5e6, 0.9, 0.0, l_max=4.0, margin_pct=3.0)
 CHIP_FILE = (REPOSITORY / "chips" / "track_hold_20m.toml").as_posix()
 
 
@@ -73,23 +76,77 @@ def test_ft_root_meets_the_target_on_the_rising_side(tables):
         assert above > ft
 
 
-def test_length_has_the_highest_self_gain_of_every_table_length(tables):
-    request = Request("moderate", "nfet_01v8", 100e-6, 1e9, 0.9, 0.0)
-    sized = size(request, tables["nfet_01v8"], NAMES, "tt")
+@pytest.mark.parametrize("request_entry", [
+    Request("moderate", "nfet_01v8", 100e-6, 1e9, 0.9, 0.0),
+    Request("between", "nfet_01v8", 50e-6, 100e6, 0.9, 0.0, l_max=1.25, margin_pct=3.0),
+    Request("weak", "nfet_01v8", 20e-6, 5e6, 0.9, 0.0, margin_pct=3.0),
+], ids=["moderate", "below_1_25", "weak"])
+def test_length_has_the_highest_self_gain_of_every_table_length(tables, request_entry):
+    sized = size(request_entry, tables["nfet_01v8"], NAMES, "tt")
     table = tables["nfet_01v8"]["tt"]
     chosen, _ = solve_length(table, sized.length, sized.ft_design, 0.9, 0.0)
     for length in table.axes["l"]:
+        if request_entry.l_max is not None and length > request_entry.l_max:
+            continue
         solution, _ = solve_length(table, float(length), sized.ft_design, 0.9, 0.0)
         if solution:
             assert chosen.self_gain >= solution.self_gain * (1 - 1e-9), f"L = {length:g} um beats {sized.length:g} um"
-    print(f"L = {sized.length:g} um, self-gain {chosen.self_gain:.1f}")
+    print(f"{request_entry.name}: L = {sized.length:g} um, self-gain {chosen.self_gain:.1f}")
 
 
 def test_length_bound_between_grid_points_is_taken(tables):
-    request = Request("between", "nfet_01v8", 50e-6, 100e6, 0.9, 0.0, l_max=1.25)
+    request = Request("between", "nfet_01v8", 50e-6, 100e6, 0.9, 0.0, l_min=1.1, l_max=1.25)
     sized = size(request, tables["nfet_01v8"], NAMES, "tt")
     assert sized.length == 1.25
-    assert length_bins(tables["nfet_01v8"]["tt"], None, 1.25)[-1] == (1.005, 1.25)
+    assert sized.length_limit == "l_max_um"
+    assert length_bins(tables["nfet_01v8"]["tt"], 1.1, 1.25) == [(1.1, 1.25)]
+
+
+# Length bounds
+@pytest.mark.parametrize("l_min, l_max, bins", [
+    (0.201, None, [(0.205, 0.25), (0.255, 0.5)]),
+    (None, 0.204, [(0.15, 0.18), (0.185, 0.2)]),
+    (0.3, 0.4, [(0.3, 0.4)]),
+    (0.18, 0.1851, [(0.18, 0.18), (0.185, 0.185)]),
+    (0.201, 0.204, []),
+])
+def test_length_bins_keep_to_the_bounds_and_the_grid(tables, l_min, l_max, bins):
+    found = length_bins(tables["nfet_01v8"]["tt"], l_min, l_max)
+    assert found[:len(bins)] == bins if bins else found == []
+
+
+def test_lower_length_bound_holds(tables):
+    free = size(Request("strong", "nfet_01v8", 2e-3, 20e9, 0.9, 0.0, margin_pct=3.0), tables["nfet_01v8"], NAMES, "tt")
+    bounded = size(Request("strong", "nfet_01v8", 2e-3, 10e9, 0.9, 0.0, l_min=0.3, margin_pct=3.0),
+                   tables["nfet_01v8"], NAMES, "tt")
+    print(f"L = {free.length:g} um without a bound, {bounded.length:g} um with l_min_um = 0.3")
+    assert free.length < 0.3 <= bounded.length
+
+
+def test_no_grid_length_between_the_bounds_fails(tables):
+    request = Request("tight", "nfet_01v8", 50e-6, 100e6, 0.9, 0.0, l_min=0.201, l_max=0.204)
+    with pytest.raises(SizingError, match="no length on the 5 nm grid lies between the bounds"):
+        size(request, tables["nfet_01v8"], NAMES, "tt")
+
+
+# Ends of the L axis and bounds in the result
+@pytest.mark.parametrize("request_entry, limit", [
+    (Request("slow", "nfet_01v8", 20e-6, 0.2e6, 0.9, 0.0), "axis_end"),
+    (Request("fast", "nfet_01v8", 1e-3, 45e9, 0.9, 0.0), "axis_start"),
+    (Request("held", "nfet_01v8", 20e-6, 5e6, 0.9, 0.0, l_max=4.0), "l_max_um"),
+    (Request("raised", "nfet_01v8", 2e-3, 10e9, 0.9, 0.0, l_min=0.3), "l_min_um"),
+    (Request("free", "nfet_01v8", 100e-6, 1e9, 0.9, 0.0), ""),
+], ids=["axis_end", "axis_start", "l_max", "l_min", "none"])
+def test_length_at_an_axis_end_or_bound_is_named(tables, request_entry, limit):
+    sized = size(request_entry, tables["nfet_01v8"], NAMES, "tt")
+    line = summary(sized)
+    print(line)
+    assert sized.length_limit == limit
+    if limit:
+        assert line.endswith("; L at " + LIMIT_NAMES[limit])
+        assert f'l_limit = "{limit}"' in design_text(load_cases(REPOSITORY / "chips" / "gain_cases.toml"), [sized], "t")
+    else:
+        assert "; L at" not in line
 
 
 # Corners
@@ -141,8 +198,67 @@ def test_target_above_the_fastest_point_fails_with_its_message(tables):
         size(request, tables["nfet_01v8"], NAMES, "tt")
     print(error.value)
     text = str(error.value)
-    assert "case too_fast (nfet_01v8) at tt" in text
-    assert "fastest point is 5.6" in text and "L = 0.15 um" in text
+    assert "case too_fast (nfet_01v8) at ff_hot_high: no length reaches an fT of 1e+11 Hz" in text
+    assert "tt 5.6" in text and "ss_cold_low 6.1" in text and "ff_hot_high 5.1" in text and "L = 0.15 um" in text
+
+
+@pytest.mark.parametrize("request_entry", [
+    Request("one_hertz", "nfet_01v8", 20e-6, 1.0, 0.9, 0.0),
+    Request("slow_pfet", "pfet_01v8", 5e-6, 50e3, 0.9, 0.0, l_max=0.15),
+], ids=["one_hertz", "slow_pfet"])
+def test_target_below_the_ft_at_zero_vgs_names_that_cause(tables, request_entry):
+    with pytest.raises(SizingError) as error:
+        size(request_entry, tables[request_entry.device], NAMES, "tt")
+    text = str(error.value)
+    print(text)
+    assert f"case {request_entry.name} ({request_entry.device}) at tt: an fT of" in text
+    assert "lies below the fT at VGS = 0" in text and "fastest point" not in text
+
+
+def test_target_that_only_the_hot_corner_misses_names_that_corner(tables):
+    request = Request("fifty", "nfet_01v8", 1e-3, 50e9, 0.9, 0.0, margin_pct=3.0)
+    with pytest.raises(SizingError) as error:
+        size(request, tables["nfet_01v8"], NAMES, "tt")
+    text = str(error.value)
+    print(text)
+    assert text.startswith("case fifty (nfet_01v8) at ff_hot_high: no length reaches an fT of 5.15e+10 Hz")
+    assert "ff_hot_high 5.1" in text and "tt 5.6" in text
+
+
+# Margins and the worst corners
+@pytest.mark.parametrize("request_entry", [
+    Request("nfet_strong", "nfet_01v8", 2e-3, 20e9, 0.9, 0.0, margin_pct=3.0),
+    Request("pfet_strong", "pfet_01v8", 500e-6, 10e9, 0.9, 0.0, margin_pct=3.0),
+], ids=["nfet_strong", "pfet_strong"])
+def test_every_corner_keeps_the_margin_on_both_targets(tables, request_entry):
+    sized = size(request_entry, tables[request_entry.device], NAMES, "tt")
+    for entry in sized.corners:
+        print(f"{entry.corner}: gm {entry.gm_margin_pct:+.2f} %, fT {entry.ft_margin_pct:+.2f} %")
+        assert entry.ft_margin_pct >= request_entry.margin_pct - 1e-6
+        assert entry.gm_margin_pct >= request_entry.margin_pct - 1e-6
+
+
+ORDERS = {"worst_first": ["ff_hot_high", "tt", "ss_cold_low"], "worst_middle": ["tt", "ff_hot_high", "ss_cold_low"],
+          "worst_last": ["ss_cold_low", "tt", "ff_hot_high"]}
+
+
+@pytest.mark.parametrize("order", list(ORDERS))
+@pytest.mark.parametrize("request_entry", [
+    WEAK,
+    Request("nfet_strong", "nfet_01v8", 2e-3, 20e9, 0.9, 0.0, margin_pct=3.0),
+], ids=["weak", "nfet_strong"])
+def test_worst_corners_are_found_in_any_order(tables, request_entry, order):
+    reference = size(request_entry, tables[request_entry.device], NAMES, "tt")
+    sized = size(request_entry, tables[request_entry.device], ORDERS[order], "tt")
+    gms = {entry.corner: entry.gm for entry in sized.corners}
+    fts = {entry.corner: entry.ft for entry in sized.corners}
+    print(f"{order}: L = {sized.length:g} um, {sized.fingers} fingers, gm {gms}, fT {fts}")
+    assert len(set(gms.values())) == 3 and len(set(fts.values())) == 3
+    assert min(gms, key=gms.get) == "ff_hot_high" == sized.worst_gm_corner
+    assert (sized.length, sized.fingers, sized.raises) == (reference.length, reference.fingers, reference.raises)
+    for entry in sized.corners:
+        assert entry.gm >= request_entry.gm_needed * (1 - 1e-9)
+        assert entry.ft >= request_entry.ft_needed * (1 - 1e-9)
 
 
 def test_gm_beyond_the_finger_limit_fails_with_the_best_reached(tables):
@@ -219,7 +335,7 @@ def test_command_writes_a_size_file_that_reads_back(tmp_path):
     out = tmp_path / "design" / "cases.toml"
     assert command.main([str(cases), "--out", str(out), "--tables", str(TABLES)]) == 0
     text = out.read_text()
-    assert text.startswith("# Generated by `emmfit size ")
+    assert text.startswith("# Generated by `python3 -m emmfit size ")
     data = tomllib.loads(text)
     assert data["format"] == 1 and [device["name"] for device in data["device"]] == ["one", "two"]
     for device in data["device"]:
@@ -236,7 +352,7 @@ def test_command_with_a_failing_case_writes_nothing(tmp_path, capsys):
     out.write_text("stale\n")
     assert command.main([str(cases), "--out", str(out), "--tables", str(TABLES)]) == 1
     assert not out.exists()
-    assert "case two (nfet_01v8) at tt: no length reaches" in capsys.readouterr().err
+    assert "case two (nfet_01v8) at ff_hot_high: no length reaches" in capsys.readouterr().err
 
 
 def test_command_without_tables_fails(tmp_path, capsys):
@@ -253,3 +369,85 @@ def test_numbers_in_the_size_file_are_floats(tables):
     entry = data["device"][0]
     assert isinstance(entry["l"], float) and isinstance(entry["vsb"], float)
     assert math.isclose(entry["id"], sized[0].current, rel_tol=1e-5)
+
+
+# Request and output paths
+def test_request_inside_design_without_out_is_kept(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    request = tmp_path / "design" / "my_cases.toml"
+    request.parent.mkdir()
+    request.write_text(f'chip = "{CHIP_FILE}"\n' + CASE)
+    text = request.read_text()
+    assert command.main(["design/my_cases.toml", "--tables", str(TABLES.resolve())]) == 1
+    err = capsys.readouterr().err
+    print(err)
+    assert request.read_text() == text
+    assert "size file design/my_cases.toml is the request file" in err and len(err.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("flag", ["--out", "--compare"])
+def test_output_that_is_the_request_is_refused(tmp_path, capsys, flag):
+    request = write_cases(tmp_path, CASE)
+    text = request.read_text()
+    arguments = [str(request), "--tables", str(TABLES), flag, str(tmp_path / "." / "cases.toml")]
+    if flag == "--compare":
+        arguments += ["--out", str(tmp_path / "out.toml")]
+    assert command.main(arguments) == 1
+    assert request.read_text() == text
+    assert "is the request file" in capsys.readouterr().err
+
+
+def test_output_linked_to_the_request_is_refused(tmp_path, capsys):
+    request = write_cases(tmp_path, CASE)
+    link = tmp_path / "link.toml"
+    link.hardlink_to(request)
+    assert command.main([str(request), "--tables", str(TABLES), "--out", str(link)]) == 1
+    assert request.is_file() and "is the request file" in capsys.readouterr().err
+
+
+def test_old_output_is_removed_after_a_garbled_request_is_read(tmp_path, capsys):
+    request = write_cases(tmp_path, CASE.replace("gm_s = 2e-5", "gm_s = 2e-5 2e-5"))
+    out = tmp_path / "out.toml"
+    out.write_text("stale\n")
+    assert command.main([str(request), "--tables", str(TABLES), "--out", str(out)]) == 1
+    assert request.is_file() and not out.exists()
+    assert "not valid TOML" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("where, message", [
+    ("folder", "is a folder; name a file"),
+    ("under_file", "which is a file"),
+])
+def test_output_that_is_no_file_fails_in_one_line(tmp_path, capsys, where, message):
+    request = write_cases(tmp_path, CASE)
+    blocker = tmp_path / "blocker"
+    if where == "folder":
+        blocker.mkdir()
+        out = blocker
+    else:
+        blocker.write_text("a file\n")
+        out = blocker / "sizes.toml"
+    assert command.main([str(request), "--tables", str(TABLES), "--out", str(out)]) == 1
+    err = capsys.readouterr().err
+    print(err)
+    assert message in err and len(err.strip().splitlines()) == 1 and "Traceback" not in err
+
+
+def test_request_with_no_grid_length_between_its_bounds_writes_nothing(tmp_path, capsys):
+    request = write_cases(tmp_path, CASE + "l_min_um = 0.201\nl_max_um = 0.204\n")
+    out = tmp_path / "out.toml"
+    assert command.main([str(request), "--tables", str(TABLES), "--out", str(out)]) == 1
+    assert not out.exists()
+    assert "no length on the 5 nm grid lies between the bounds" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["l_min_um = -0.2\n", "l_min_um = 0.0\n", "l_max_um = -1.0\n"])
+def test_length_bound_that_is_not_positive_fails(tmp_path, text):
+    with pytest.raises(SizingError, match=r"l_m(in|ax)_um must be positive"):
+        load_cases(write_cases(tmp_path, CASE + text))
+
+
+def test_command_runs_as_python_module():
+    result = subprocess.run([sys.executable, "-m", "emmfit", "size", "--help"], cwd=REPOSITORY, capture_output=True,
+                            text=True)
+    assert result.returncode == 0 and "usage: emmfit size" in result.stdout

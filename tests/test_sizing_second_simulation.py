@@ -10,8 +10,12 @@ from fresh_points import CORNERS, FREQUENCY, run
 from test_sizing import NAMES, tables  # noqa: F401
 
 CASES = (
-    (Request("between", "nfet_01v8", 50e-6, 100e6, 0.9, 0.0, l_max=1.25, margin_pct=3.0), "ss_cold_low"),
+    (Request("between", "nfet_01v8", 50e-6, 100e6, 0.9, 0.0, l_min=1.1, l_max=1.25, margin_pct=3.0),
+     "ss_cold_low"),
     (Request("pfet_weak", "pfet_01v8", 5e-6, 2e6, 0.9, 0.0, l_max=0.5, margin_pct=3.0), "tt"),
+    (Request("nfet_weak", "nfet_01v8", 20e-6, 5e6, 0.9, 0.0, margin_pct=3.0), "ff_hot_high"),
+    (Request("lvt_weak", "nfet_01v8_lvt", 20e-6, 5e6, 0.9, 0.0, margin_pct=3.0), "ss_cold_low"),
+    (Request("ota_1mhz", "nfet_01v8", 31.4e-6, 10e6, 0.6, 0.3, margin_pct=3.0), "tt"),
     pytest.param(Request("lvt_strong", "nfet_01v8_lvt", 1e-3, 20e9, 0.6, 0.3, margin_pct=3.0), "ff_hot_high",
                  marks=pytest.mark.xfail(strict=True, reason="L = 0.21 um lies in the two-point bin of 0.185 to "
                                          "0.25 um, where the table's current was 3.6 percent below a fresh point")),
@@ -37,7 +41,7 @@ def deck(device, corner, length, vgs, vds, vsb):
     return "\n".join(lines) + "\n"
 
 
-@pytest.mark.parametrize("request_entry, corner", CASES, ids=["between", "pfet_weak", "lvt_strong"])
+@pytest.mark.parametrize("request_entry, corner", CASES, ids=["between", "pfet_weak", "nfet_weak", "lvt_weak", "ota_1mhz", "lvt_strong"])
 def test_sized_vgs_and_self_gain_match_a_fresh_point(request_entry, corner, tables, tmp_path):  # noqa: F811
     sized = size(request_entry, tables[request_entry.device], NAMES, "tt")
     entry = sized.at(corner)

@@ -20,6 +20,8 @@ GRID_POINTS = (
     Point(1.0, 0.7, 0.6, 0.0),
     Point(4.0, 1.95, 1.9, 1.8),
     Point(2.005, 1.2, 0.3, 0.2),
+    Point(12.0, 0.9, 0.9, 0.0),
+    Point(20.2, 1.5, 1.8, 0.4),
 )
 RON_POINTS = (
     Point(0.15, 1.8, 0.005, 0.4),
@@ -30,7 +32,7 @@ FINGER_POINTS = (
     Point(0.15, 1.8, 0.005, 0.4, fingers=4),
     Point(0.5, 1.0, 0.9, 0.0, fingers=3),
 )
-MIDPOINTS = (0.3, 0.425, 0.625, 0.87, 1.25, 1.75, 2.5, 3.5)
+MIDPOINTS = (0.3, 0.425, 0.625, 0.87, 1.25, 1.75, 2.5, 3.5, 5.0, 7.0, 10.0, 16.0)
 MIDPOINT_GM_ID = (10.0, 5.0)
 WEAK_GM_ID = 20.0
 
@@ -163,7 +165,7 @@ def test_block_biases_lie_inside_the_axes(device, corner):
 
 @pytest.mark.parametrize("device,corner", CASES, ids=IDS)
 @pytest.mark.parametrize("axis,value", [
-    ("l", 0.145), ("l", 4.005), ("vgs", -0.001), ("vgs", 2.001),
+    ("l", 0.145), ("l", 20.205), ("vgs", -0.001), ("vgs", 2.001),
     ("vds", -0.001), ("vds", 2.001), ("vsb", -0.001), ("vsb", 1.801),
 ])
 def test_lookup_just_past_an_axis_end_fails(device, corner, axis, value):
@@ -180,6 +182,7 @@ def test_table_record_is_that_of_the_present_kit(device, corner):
     lookup_table = table(device, corner)
     bins = device_bins(DEVICES[device])
     assert lookup_table.record["finger_width"] == DEVICES[device].finger_width
-    assert len(set(lookup_table.models_of_l)) == len(bins) - sum(1 for low, _ in bins if low >= 4.0)
+    assert len(set(lookup_table.models_of_l)) == len(bins)
+    assert lookup_table.axes["l"][-1] == max(high for _, high in bins)
     print(f"{device} at {corner.name}: bin-edge steps",
           ", ".join(f"{step['edge']:g} um {100 * step['step']:.1f} percent" for step in lookup_table.record["steps"]))

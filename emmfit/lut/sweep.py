@@ -27,13 +27,19 @@ NGSPICE_TIMEOUT = 900
 TEMPERATURES = (-40, 27, 125)
 GRID = 0.005
 
-# Lengths in um, to which each bin edge inside and a point 5 nm above it are added
-LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
+# Lengths in um, to which the longest length of the model cards, each bin edge
+# inside and a point 5 nm above it are added
+LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 12.0)
 VGS = tuple(round(0.025 * step, 3) for step in range(81))
 VDS_TRIODE = (0.0, 0.005)
 VDS = VDS_TRIODE + tuple(round(0.05 * step, 3) for step in range(1, 41))
 VSB = tuple(round(0.2 * step, 3) for step in range(10))
 RON_VDS = 0.005
+
+# The modules that run between ngspice and the stored arrays: the sweep, the
+# reader of its raw files and the batch run. The deck, in the record's hash as
+# well, carries the corner header and the finger line.
+CODE_MODULES = ("lut/sweep.py", "lut/raw.py", "ngspice.py")
 
 INSTANCE_VALUES = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd", "qg", "vth", "vgs", "vds")
 MODEL_LINE = re.compile(r"^\s*model\s+(xf\d+):(\S+)\s*$", re.MULTILINE)
@@ -142,10 +148,11 @@ def device_bins(device, text=None):
 
 
 def length_axis(bins, lengths=LENGTHS):
-    """The lengths with each bin edge inside the axis and one point a grid step above it."""
+    """The lengths up to the longest of the cards, with each bin edge inside the axis and one point a grid step above it."""
     outside = [value for value in lengths if not any(low <= value <= high for low, high in bins)]
     if outside:
         raise SweepError(f"no model bin holds L = {outside[0]:g} um")
+    lengths = tuple(sorted(set(lengths) | {max(high for _, high in bins)}))
     edges = {edge for pair in bins for edge in pair if lengths[0] < edge < lengths[-1]}
     return tuple(sorted(set(lengths) | edges | {round(edge + GRID, 6) for edge in edges}))
 
@@ -161,10 +168,16 @@ def expected_bin(length, bins):
     raise SweepError(f"no model bin holds L = {length:g} um")
 
 
+def code_text():
+    """The source of every module that shapes the numbers of a table, in a fixed order."""
+    folder = Path(__file__).resolve().parents[1]
+    return "".join((folder / name).read_text() for name in CODE_MODULES)
+
+
 def current_record(device, corner, version=None):
     """What a table of the device at the corner must record to count as swept on the present kit and code."""
     lengths = length_axis(device_bins(device))
-    code = deck(device, corner, lengths) + Path(__file__).read_text()
+    code = deck(device, corner, lengths) + code_text()
     return {
         "format": FORMAT,
         "device": device.name,

@@ -5,8 +5,10 @@ import os
 import sys
 from pathlib import Path
 
-from emmfit.lut.sweep import DEVICES, Corner, table_path
-from emmfit.lut.table import TableError, load_table
+from emmfit.kit import KitError
+from emmfit.lut.current import checked_table
+from emmfit.lut.sweep import Corner, SweepError, ngspice_version
+from emmfit.lut.table import TableError
 from emmfit.sizing.cases import load_cases
 from emmfit.sizing.gain import SizingError, size, size_by_habit
 from emmfit.sizing.report import comparison_text, design_text, summary
@@ -14,15 +16,29 @@ from emmfit.sizing.report import comparison_text, design_text, summary
 REPOSITORY = Path(__file__).resolve().parents[2]
 
 
-def load_tables(folder, device, corners):
-    """The table of one device at each corner of the specification, by corner name."""
+def load_tables(folder, device, corners, version):
+    """The table of one device at each corner of the specification, by corner name, each checked against its record."""
     tables = {}
     for corner in corners:
-        path = table_path(folder, DEVICES[device], Corner(corner.process, corner.temp))
-        if not path.is_file():
-            raise SizingError(f"{path}: table missing; sweep it with make tables")
-        tables[corner.name] = load_table(path)
+        try:
+            tables[corner.name] = checked_table(folder, device, Corner(corner.process, corner.temp), version)
+        except SweepError as error:
+            raise SizingError(str(error)) from None
     return tables
+
+
+def output_problem(path, request, role):
+    """Why a size or comparison file can't be written at path, or None."""
+    if path.resolve() == request.resolve() or (path.exists() and request.exists() and path.samefile(request)):
+        return f"{role} {path} is the request file; name another file"
+    if path.is_dir():
+        return f"{role} {path} is a folder; name a file"
+    for parent in path.parents:
+        if parent.exists():
+            if not parent.is_dir():
+                return f"{role} {path} lies under {parent}, which is a file"
+            break
+    return None
 
 
 def main(argv=None):
@@ -33,22 +49,41 @@ def main(argv=None):
                         help="table folder (default $EMMFIT_LUT or build/lut)")
     parser.add_argument("--compare", help="also size every case by habit and write the RST table of both here")
     args = parser.parse_args(argv)
-    out = Path(args.out) if args.out else Path("design") / Path(args.cases).name
-    command = f"emmfit size {Path(args.cases).as_posix()}"
+    request_path = Path(args.cases)
+    out = Path(args.out) if args.out else Path("design") / request_path.name
+    compare = Path(args.compare) if args.compare else None
+    command = f"python3 -m emmfit size {request_path.as_posix()}"
 
-    # Remove the old output first, so a failed run leaves none
-    for path in (out, Path(args.compare) if args.compare else None):
-        if path is not None and path.exists():
+    # Refuse outputs that would overwrite the request or can't be written
+    problems = [output_problem(path, request_path, role) for path, role in ((out, "size file"), (compare, "comparison"))
+                if path is not None]
+    if compare is not None and compare.resolve() == out.resolve():
+        problems.append(f"comparison {compare} is the size file; name another file")
+    problems = [problem for problem in problems if problem]
+    if problems:
+        print(f"emmfit size: {problems[0]}", file=sys.stderr)
+        return 1
+
+    # Read the request, then remove the old outputs, so a failed run leaves none
+    try:
+        cases = load_cases(request_path)
+    except SizingError as error:
+        cases = error
+    for path in (out, compare):
+        if path is not None and path.is_file():
             path.unlink()
+    if isinstance(cases, SizingError):
+        print(f"emmfit size: {cases}", file=sys.stderr)
+        return 1
 
     try:
-        cases = load_cases(args.cases)
         names = [corner.name for corner in cases.chip.corners]
+        version = ngspice_version()
         tables = {}
         sized, pairs, failures = [], [], []
         for request in cases.requests:
             if request.device not in tables:
-                tables[request.device] = load_tables(args.tables, request.device, cases.chip.corners)
+                tables[request.device] = load_tables(args.tables, request.device, cases.chip.corners, version)
             try:
                 device = size(request, tables[request.device], names, cases.design_corner)
             except SizingError as error:
@@ -64,7 +99,7 @@ def main(argv=None):
                     print(f"emmfit size: by habit, {error}", file=sys.stderr)
                     habit = None
                 pairs.append((habit, device))
-    except (SizingError, TableError) as error:
+    except (KitError, SizingError, SweepError, TableError) as error:
         print(f"emmfit size: {error}", file=sys.stderr)
         return 1
     if failures:
@@ -73,14 +108,19 @@ def main(argv=None):
         return 1
 
     # Write the size file and the comparison
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(design_text(cases, sized, command))
-    print(f"wrote {out}")
-    if args.compare:
-        compare = Path(args.compare)
-        compare.parent.mkdir(parents=True, exist_ok=True)
-        compare.write_text(comparison_text(cases, pairs, command + " --compare"))
-        print(f"wrote {compare}")
+    writes = [(out, design_text(cases, sized, command))]
+    if compare is not None:
+        writes.append((compare, comparison_text(cases, pairs, command + " --compare")))
+    for index, (path, text) in enumerate(writes):
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+        except OSError as error:
+            print(f"emmfit size: can't write {path} ({error.strerror or error})", file=sys.stderr)
+            for written, _ in writes[:index]:
+                written.unlink()
+            return 1
+        print(f"wrote {path}")
     return 0
 
 

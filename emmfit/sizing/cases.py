@@ -69,6 +69,9 @@ def read_case(entry, path, where, defaults):
         raise SizingError(f"{path}: key {where}vsb_v must be 0 or more, not {vsb:g}")
     l_min = number(entry, "l_min_um", path, where) if "l_min_um" in entry else None
     l_max = number(entry, "l_max_um", path, where) if "l_max_um" in entry else None
+    for key, value in (("l_min_um", l_min), ("l_max_um", l_max)):
+        if value is not None and not value > 0:
+            raise SizingError(f"{path}: key {where}{key} must be positive, not {value:g}")
     if l_min is not None and l_max is not None and not l_min <= l_max:
         raise SizingError(f"{path}: key {where}l_max_um lies below l_min_um")
     margin = number(entry, "margin_pct", path, where, defaults["margin_pct"])

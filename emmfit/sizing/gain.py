@@ -17,6 +17,10 @@ class SizingError(Exception):
     """A request that no length, current or width meets, or one that can't be read."""
 
 
+class SlowError(SizingError):
+    """A corner at which no allowed length reaches the fT target."""
+
+
 @dataclass(frozen=True)
 class Request:
     name: str
@@ -73,6 +77,7 @@ class Sized:
     ft_design: float
     raises: int
     corners: tuple
+    length_limit: str = ""
 
     @property
     def worst_gm_corner(self):
@@ -138,7 +143,7 @@ def solve_length(table, length, target, vds, vsb):
 
 
 def length_bins(table, l_min=None, l_max=None):
-    """Ranges of L in um that one model card covers, cut to the request's bounds."""
+    """Ranges of L in um that one model card covers, cut to the request's bounds and to the 5 nm grid inside them."""
     lengths = [float(value) for value in table.axes["l"]]
     cards = table.models_of_l
     bins = []
@@ -150,10 +155,21 @@ def length_bins(table, l_min=None, l_max=None):
                 low = max(low, l_min)
             if l_max is not None:
                 high = min(high, l_max)
+            low = round(math.ceil(low / GRID - 1e-6) * GRID, 3)
+            high = round(math.floor(high / GRID + 1e-6) * GRID, 3)
             if low <= high + 1e-12:
                 bins.append((low, high))
             start = index
     return bins
+
+
+def bin_samples(table, low, high):
+    """Log-spaced lengths of one bin with the table's own lengths inside it."""
+    if high - low < GRID / 2:
+        return [low]
+    points = {low * (high / low) ** (step / (SAMPLES_PER_BIN - 1)) for step in range(SAMPLES_PER_BIN)}
+    points |= {float(value) for value in table.axes["l"] if low < value < high}
+    return sorted(points)
 
 
 def on_grid(length, low, high):
@@ -170,24 +186,36 @@ def best_length(table, request, target, corner):
     """The length of highest self-gain at which fT meets the target, refined between table points."""
     bins = length_bins(table, request.l_min, request.l_max)
     if not bins:
-        raise SizingError(f"{request.name}: no length of the table lies between l_min_um and l_max_um")
+        raise SizingError(f"{where(request, corner)}: no length on the 5 nm grid lies between the bounds "
+                          f"(l_min_um = {request.l_min}, l_max_um = {request.l_max}) and inside the table's "
+                          f"{table.axes['l'][0]:g} to {table.axes['l'][-1]:g} um")
     best, best_bin, fastest, fastest_length = None, None, 0.0, None
+    floor, floor_length = math.inf, None
     samples = []
     for low, high in bins:
-        count = 1 if high - low < GRID / 2 else SAMPLES_PER_BIN
-        points = [low * (high / low) ** (step / max(count - 1, 1)) for step in range(count)]
         row = []
-        for length in points:
+        for length in bin_samples(table, low, high):
             solution, reached = solve_length(table, length, target, request.vds, request.vsb)
-            if reached > fastest:
+            if solution is None and reached >= target:
+                if reached < floor:
+                    floor, floor_length = reached, length
+            elif reached > fastest:
                 fastest, fastest_length = reached, length
             row.append((length, solution))
             if solution and (best is None or solution.self_gain > best.self_gain):
                 best, best_bin = solution, (low, high)
         samples.append(((low, high), row))
     if best is None:
-        raise SizingError(f"{where(request, corner)}: no length reaches an fT of {target:.4g} Hz; "
-                          f"the fastest point is {fastest:.4g} Hz at L = {fastest_length:g} um")
+        if fastest_length is None:
+            raise SizingError(f"{where(request, corner)}: an fT of {target:.4g} Hz lies below the fT at VGS = 0, "
+                              f"the table's lowest bias, at every length; the slowest is {floor:.4g} Hz at "
+                              f"L = {floor_length:g} um, so the device would sit below VGS = 0")
+        text = (f"{where(request, corner)}: no length reaches an fT of {target:.4g} Hz; "
+                f"the fastest point is {fastest:.4g} Hz at L = {fastest_length:g} um")
+        if floor_length is not None:
+            text += (f", and at L = {floor_length:g} um the fT at VGS = 0, {floor:.4g} Hz, already lies above "
+                     f"the target")
+        raise SlowError(text)
 
     # Refine between the samples around the best one, inside its bin
     row = next(row for bounds, row in samples if bounds == best_bin)
@@ -225,6 +253,50 @@ def best_length(table, request, target, corner):
         raise SizingError(f"{where(request, corner)}: no length on the 5 nm grid near L = {refined:g} um "
                           f"reaches an fT of {target:.4g} Hz")
     return max(solutions, key=lambda solution: solution.self_gain)
+
+
+def fastest_point(table, request):
+    """The greatest fT over the lengths that the request allows and the table's VGS axis, with its length."""
+    fastest, fastest_length = 0.0, None
+    for low, high in length_bins(table, request.l_min, request.l_max):
+        for length in bin_samples(table, low, high):
+            for vgs in table.axes["vgs"]:
+                ft = table.lookup("ft", length, float(vgs), request.vds, request.vsb)
+                if ft > fastest:
+                    fastest, fastest_length = ft, length
+    return fastest, fastest_length
+
+
+def too_slow(request, tables, corners, error):
+    """The error of a failed length search, naming the corner whose fastest point lies furthest below the target."""
+    if not isinstance(error, SlowError):
+        return error
+    points = {corner: fastest_point(tables[corner], request) for corner in corners}
+    limiting = min(corners, key=lambda corner: points[corner][0])
+    if points[limiting][0] >= request.ft_needed:
+        return error
+    listed = ", ".join(f"{corner} {ft:.4g} Hz at L = {length:g} um" for corner, (ft, length) in points.items())
+    return SlowError(f"{where(request, limiting)}: no length reaches an fT of {request.ft_needed:.4g} Hz; "
+                       f"the fastest points are {listed}")
+
+
+LIMIT_NAMES = {"axis_start": "the shortest length of the table", "axis_end": "the longest length of the table",
+               "l_min_um": "its bound l_min_um", "l_max_um": "its bound l_max_um"}
+
+
+def length_limits(table, request, length):
+    """Which ends of the L axis and which of the request's bounds the length sits at."""
+    axis = table.axes["l"]
+    limits = []
+    if abs(length - axis[0]) < GRID / 2:
+        limits.append("axis_start")
+    if abs(length - axis[-1]) < GRID / 2:
+        limits.append("axis_end")
+    if request.l_min is not None and length < request.l_min + GRID - 1e-9:
+        limits.append("l_min_um")
+    if request.l_max is not None and length > request.l_max - GRID + 1e-9:
+        limits.append("l_max_um")
+    return " ".join(limits)
 
 
 def bias_at_density(table, length, id_w, vds, vsb, request, corner):
@@ -271,8 +343,12 @@ def size(request, tables, corners, design_corner):
         try:
             solution = best_length(design_table, request, target, design_corner)
         except SizingError as error:
-            if raises == 0:
-                raise
+            try:
+                named = too_slow(request, tables, corners, error)
+            except TableError as lookup:
+                raise SizingError(f"{where(request, design_corner)}: {lookup}") from None
+            if named is not error or raises == 0:
+                raise named from None
             raise SizingError(f"{error}, after {raises} raises of the fT target to hold {request.ft:.4g} Hz "
                               f"at every corner") from None
         except TableError as error:
@@ -291,8 +367,9 @@ def size(request, tables, corners, design_corner):
         if slowest.ft < request.ft_needed * (1 - 1e-9):
             target *= request.ft_needed / slowest.ft * RAISE_OVERSHOOT
             if raises == MAX_RAISES:
-                raise SizingError(f"{where(request, slowest.corner)}: fT reaches only {slowest.ft:.4g} Hz against "
-                                  f"{request.ft_needed:.4g} Hz after {MAX_RAISES} raises of the target")
+                error = SlowError(f"{where(request, slowest.corner)}: fT reaches only {slowest.ft:.4g} Hz against "
+                                    f"{request.ft_needed:.4g} Hz after {MAX_RAISES} raises of the target")
+                raise too_slow(request, tables, corners, error) from None
             continue
 
         # Scale current and width together until the worst-gm corner holds gm
@@ -306,7 +383,8 @@ def size(request, tables, corners, design_corner):
         if fingers != fingers_at_design:
             figures = evaluate(tables, corners, request, solution.length, fingers, solution.id_w)
         return Sized(request, solution.length, finger_width, fingers, fingers_at_design,
-                     fingers * solution.id_w * finger_width, target, raises, figures)
+                     fingers * solution.id_w * finger_width, target, raises, figures,
+                     length_limits(design_table, request, solution.length))
 
 
 def size_by_habit(request, tables, corners, design_corner, gm_id=10.0, length=0.5):

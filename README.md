@@ -24,7 +24,7 @@ The sampling switch MS and the devices that drive its bulk sit in an isolated p-
 
 ## Sizing gain stages
 
-`emmfit size chips/gain_cases.toml` sizes each gain-stage case from its gm and fT targets. At the typical corner it finds, for each L, the gm/ID at which fT meets the target, takes the L of highest self-gain and sets the current and whole 2 um fingers. It then holds the current and width at every corner of the specification, raises the fT target until every corner meets it, and scales fingers and current together until the worst-gm corner meets gm. The sizes, with each corner's gm, fT, gm/ID, self-gain, VGS and margins, go to `design/gain_cases.toml`, which is generated. A case that can't be met stops the command with the case, the corner and the best figure. The method, and a comparison with a sizing by habit (gm/ID of 10 at L = 0.5 um at tt), are in `doc/method.rst`.
+`python3 -m emmfit size chips/gain_cases.toml` sizes each gain-stage case from its gm and fT targets. At the typical corner it finds, for each L, the gm/ID at which fT meets the target, takes the L of highest self-gain and sets the current and whole 2 um fingers. It then holds the current and width at every corner of the specification, raises the fT target until every corner meets it, and scales fingers and current together until the worst-gm corner meets gm. The sizes, with each corner's gm, fT, gm/ID, self-gain, VGS and margins, go to `design/gain_cases.toml`, which is generated. The tables run from L = 0.15 to 20.2 um, and a case whose L sits at an end of that axis or at its own bound says so. A case that can't be met stops the command with the case, the corner and the best figure, and so does a table whose record names another device, corner, kit or sweep code than its slot. The method, and a comparison with a sizing by habit (gm/ID of 10 at L = 0.5 um at tt), are in `doc/method.rst`.
 
 Until the hold buffer is built, the cases of `chips/gain_cases.toml` are the gain-stage devices of the predict bench, which holds Emmfit's gm and fT of each against a fresh ngspice operating point at every corner.
 
