@@ -57,7 +57,7 @@ The predict bench
 
 The predict bench holds every sized device against ngspice at each corner of the specification. It writes the device as its one-finger instances, biases it at the sized ID and VDS with a servo on the gate, and reads gm and the gate capacitance from a small-signal run at 1 MHz, with the kit's models of the corner that sign-off supplies. It prints the worst error of gm and of fT over the devices (``gm_error_pct``, ``ft_error_pct``, each at most 10 percent), and the least margin of the simulated gm and fT over their targets (``gm_target_margin_pct``, ``ft_target_margin_pct``, each at least 0). The prediction rows alone would pass a device that misses its targets, which the margin rows do not.
 
-In ``signoff run`` of commit b029ed4, the worst errors were 0.998 percent for gm and 0.880 percent for fT at tt (both ``ota_1mhz``, whose VSB of 0.3 V lies between table points), 1.190 and 1.037 percent at ss_cold_low (``ota_1mhz``), and 1.280 and 1.251 percent at ff_hot_high (``pfet_strong``). The least margins were 3.36 percent for gm (``pfet_weak``) and 3.22 percent for fT (``nfet_moderate``), both at ff_hot_high, the corner that sets the size of every case. The command's log of each corner, ``build/signoff/track_hold_20m/spec/predict/CORNER/command.log``, holds one line per device.
+In ``signoff run`` of commit 7d58888, the worst errors were 0.617 percent for gm and 0.607 percent for fT at tt (both ``ota_1mhz``, whose VSB of 0.3 V lies between table points), 0.849 and 0.824 percent at ss_cold_low (``ota_1mhz``), and 1.280 and 1.251 percent at ff_hot_high (``pfet_strong``). The least margins were 3.36 percent for gm (``pfet_weak``) and 3.22 percent for fT (``lvt_weak``), both at ff_hot_high, the corner that sets the size of every case. The command's log of each corner, ``build/signoff/track_hold_20m/spec/predict/CORNER/command.log``, holds one line per device.
 
 By habit and by Emmfit
 ----------------------

@@ -41,7 +41,7 @@ Axes
    * - Axis
      - Points
    * - L
-     - 0.15, 0.18, 0.185, 0.25, 0.255, 0.35, 0.5, 0.505, 0.75, 1, 1.005, 1.5, 2, 2.005, 3 and 4 um
+     - 0.15, 0.18, 0.185, 0.25, 0.255, 0.35, 0.5, 0.505, 0.75, 1, 1.005, 1.5, 2, 2.005, 3, 4, 4.005, 6, 8, 8.005, 12 and 20.2 um
    * - VGS
      - 0 to 2.0 V in 25 mV steps
    * - VDS
@@ -49,7 +49,7 @@ Axes
    * - VSB
      - 0 to 1.8 V in 0.2 V steps
 
-The pfet_01v8 tables use the mirrored biases (gate and drain below a source at 0, bulk above it), and every bias, current and threshold of a pfet table is its magnitude. The block's own biases lie inside the axes, with VSB up to 1.5 V for the bulk at ground at the top of the input range, and VGS and VDS up to the 1.89 V of the ff_hot_high supply. A lookup outside an axis is an error that names the axis and the value.
+The L axis ends at the longest length that the kit's model cards take for a 2 um finger, 20.2 um for all three devices, which the sweep reads from the cards. The pfet_01v8 tables use the mirrored biases (gate and drain below a source at 0, bulk above it), and every bias, current and threshold of a pfet table is its magnitude. The block's own biases lie inside the axes, with VSB up to 1.5 V for the bulk at ground at the top of the input range, and VGS and VDS up to the 1.89 V of the ff_hot_high supply. A lookup outside an axis is an error that names the axis and the value.
 
 Figures
 -------
@@ -90,9 +90,9 @@ The sweep sets gmin to 1e-18 S. The default of 1 pS across each junction would a
 Model bins
 ----------
 
-The kit's cards are binned in L with edges at 0.18, 0.25, 0.5, 1, 2 and 4 um inside the axis, for all three devices. ngspice takes the lower card for a length on an edge, so the axis holds every edge and a point 5 nm above it. Every sweep checks from ngspice's own listing that each finger took the card that its length implies. The reader never interpolates between two lengths on different cards, and a lookup between an edge and the point above it is an error. No length on the kit's 5 nm grid falls there.
+The kit's cards are binned in L with edges at 0.18, 0.25, 0.5, 1, 2, 4 and 8 um inside the axis, for all three devices. ngspice takes the lower card for a length on an edge, so the axis holds every edge and a point 5 nm above it. Every sweep checks from ngspice's own listing that each finger took the card that its length implies. The reader never interpolates between two lengths on different cards, and a lookup between an edge and the point above it is an error. No length on the kit's 5 nm grid falls there.
 
-The sweep measures the step in ID at each edge. It carries the upper card's curve, in log ID against log L, down to the edge and compares it with the lower card, at every bias with more than 1 nA. The table below gives the greatest step of each edge over every bias, and over VGS of 1.5 V and more, at the three corners of the specification. Every edge of the axis steps by more than 1 percent at some corner.
+The sweep measures the step in ID at each edge. It carries the upper card's curve, in log ID against log L, down to the edge and compares it with the lower card, at every bias with more than 1 nA. The table below gives the greatest step of each edge over every bias, and over VGS of 1.5 V and more, at the three corners of the specification, from the records of the nine tables that ``make tables`` swept for commit 7d58888. Every edge up to 0.5 um steps by more than 1 percent at some corner for each device. The edges from 2 um on step by 3.1 percent at most (nfet_01v8_lvt at 2 um), and those at 4 and 8 um by 0.8 percent at most.
 
 .. list-table::
    :header-rows: 1
@@ -126,13 +126,25 @@ The sweep measures the step in ID at each edge. It carries the upper card's curv
      - 0.1 %
      - 2.4 %
      - 1.4 %
-     - 0.3 %
+     - 0.2 %
    * - nfet_01v8
      - 2 um
      - 0.0 %
      - 0.6 %
      - 0.2 %
      - 0.1 %
+   * - nfet_01v8
+     - 4 um
+     - 0.1 %
+     - 0.8 %
+     - 0.4 %
+     - 0.1 %
+   * - nfet_01v8
+     - 8 um
+     - 0.0 %
+     - 0.1 %
+     - 0.0 %
+     - 0.0 %
    * - pfet_01v8
      - 0.18 um
      - 39.7 %
@@ -163,6 +175,18 @@ The sweep measures the step in ID at each edge. It carries the upper card's curv
      - 0.3 %
      - 0.2 %
      - 0.1 %
+   * - pfet_01v8
+     - 4 um
+     - 0.0 %
+     - 0.1 %
+     - 0.1 %
+     - 0.1 %
+   * - pfet_01v8
+     - 8 um
+     - 0.0 %
+     - 0.0 %
+     - 0.1 %
+     - 0.0 %
    * - nfet_01v8_lvt
      - 0.18 um
      - 5.2 %
@@ -193,6 +217,18 @@ The sweep measures the step in ID at each edge. It carries the upper card's curv
      - 3.1 %
      - 1.1 %
      - 3.1 %
+   * - nfet_01v8_lvt
+     - 4 um
+     - 0.0 %
+     - 0.1 %
+     - 0.2 %
+     - 0.2 %
+   * - nfet_01v8_lvt
+     - 8 um
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
 
 The largest steps lie in weak and moderate inversion, where a small shift of the threshold between cards moves the current by a large fraction. Over all fifteen corners the greatest step is 189 percent, for pfet_01v8 at 0.18 um at ff and -40 C. The steps of pfet_01v8 at 0.18 and 0.5 um stay above 20 percent in strong inversion at ss and -40 C, so a pfet sized near those lengths must be checked on both sides of the edge. Each table records its steps, with the bias of the greatest point.
 
@@ -206,12 +242,14 @@ Between lengths, gm/ID, gm/gds, vth and qg are interpolated linearly in L. Every
 Records
 -------
 
-Each table records the device, the process and temperature, the finger width, the axes, the ngspice version, the SHA-256 of every model file that the deck loads, and a hash of the deck and of the sweep code. It also records the model card of each length, the series resistances, the bin-edge steps and the time the sweep took. ``make tables`` sweeps a table again where any of the first group differs from the present kit and code, or where the table can't be read, and leaves the others as they are. A missing, truncated or garbled table is an error that names the file.
+Each table records the device, the process and temperature, the finger width, the axes, the ngspice version, the SHA-256 of every model file that the deck loads, and a hash of the deck and of the code that runs between ngspice and the stored arrays. That code is the sweep (``emmfit/lut/sweep.py``), the reader of ngspice's raw files (``emmfit/lut/raw.py``) and the batch run (``emmfit/ngspice.py``). The deck in the hash carries the corner's header and the finger's instance line. A table also records the model card of each length, the series resistances, the bin-edge steps and the time the sweep took. ``make tables`` sweeps a table again where any of the first group differs from the present kit and code, or where the table can't be read, and leaves the others as they are. A missing, truncated or garbled table is an error that names the file.
+
+``emmfit size`` reads the record of every table it takes and stops where it differs from what the slot and the present kit and code give, with the file and each difference: another device, process or temperature, another kit or ngspice, or other axes or sweep code. A table of pfet_01v8 linked into the slot of nfet_01v8, or the ff table in the slot of tt, is refused in this way (``tests/test_table_records.py``).
 
 Accuracy
 --------
 
-These figures come from ``python3 -m pytest -s tests/test_tables.py tests/test_tables_second_calculation.py`` on the nine tables of the specification's corners, swept by commit 573235a. The tests print every figure below. Each fresh point is a new ngspice operating point of one finger written by ``emmfit.netlist``, with gm, cgg and cgd taken from a small-signal run at 1 MHz at the terminals.
+These figures come from ``python3 -m pytest -s tests/test_tables.py tests/test_tables_second_calculation.py`` on the nine tables of the specification's corners. The first two rows and the midway rows were run again on the tables with the L axis to 20.2 um, swept for commit 7d58888, and the rest on those swept by commit 573235a. The tests print every figure below. Each fresh point is a new ngspice operating point of one finger written by ``emmfit.netlist``, with gm, cgg and cgd taken from a small-signal run at 1 MHz at the terminals.
 
 .. list-table::
    :header-rows: 1
@@ -221,11 +259,11 @@ These figures come from ``python3 -m pytest -s tests/test_tables.py tests/test_t
      - Worst found
    * - id, gm, fT, cgg and cgd at grid points, and ron at VDS = 5 mV, against a fresh point
      - 1 %
-     - 0.0006 %
+     - 0.022 % (pfet_01v8 at ss, -40 C)
    * - 3 and 4 fingers against the table's current times the count
      - 1 %
      - below 0.001 %
-   * - fT and ID/W midway in L at gm/ID of about 10 and 5, at fixed VGS
+   * - fT and ID/W midway in L (0.3 to 16 um) at gm/ID of about 10 and 5, at fixed VGS
      - 3 %
      - 2.68 % (fT of nfet_01v8_lvt at 2.5 um at ss, -40 C)
    * - the same at gm/ID of about 20
@@ -239,7 +277,7 @@ The second calculations at tt and 27 C agree with the tables as follows. ron aga
 Sweep time
 ----------
 
-In CI, on a clean clone of commit 573235a on 2 cores, ``make tables`` swept the nine tables in 35.9 s, 37 s with start-up, against a budget of 4 minutes. ``python3 -m emmfit.lut --all --force`` of the same commit swept the 45 tables in 59.5 s on 6 workers, 6.5 to 9.0 s a table. A second ``make tables`` with every table up to date takes a few seconds, most of it spent reading the tables to check them.
+In CI, on a clean clone of commit 7d58888 on 2 cores, ``make tables`` swept the nine tables, 22 lengths each, in 50 s with start-up, against a budget of 4 minutes. Before the L axis was taken past 4 um (16 lengths), CI of commit 573235a swept them in 35.9 s. ``python3 -m emmfit.lut --all --force`` of commit 573235a swept the 45 tables with 16 lengths in 59.5 s on 6 workers, 6.5 to 9.0 s a table. A second ``make tables`` with every table up to date takes a few seconds, most of it spent reading the tables to check them.
 
 Plots
 -----
