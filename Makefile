@@ -18,16 +18,12 @@ TABLES := build/lut
 GAIN_CASES := chips/gain_cases.toml
 SIZING := build/sizing
 
-.PHONY: all tables tables-all tables-plot sizes design-sizes check netlist devices layout build signoff sfdr-long crossing png test clean
+.PHONY: all tables tables-plot sizes design-sizes check netlist devices layout build signoff sfdr-long crossing png test clean
 
 all: tables signoff
 
-# Lookup tables at the chip's corners, swept again only where the kit changed
+# Lookup tables at all five process corners at -40, 27 and 125 C, swept again only where the kit or code changed
 tables:
-	$(PYTHON) -m emmfit.lut --chip $(CHIPFILE) --out $(TABLES)
-
-# All five process corners at -40, 27 and 125 C, for the crossings
-tables-all:
 	$(PYTHON) -m emmfit.lut --all --out $(TABLES)
 
 # PNG plots of the chip's tables

@@ -160,8 +160,8 @@ Review of the gain sizing and the tables
      - ``tests/test_sizing.py::test_length_at_an_axis_end_or_bound_is_named`` and ``tests/test_lut_sweep.py::test_length_axis_ends_at_the_longest_card``.
    * - M2
      - At ss and 125 C the strong-inversion cases fall 4.5 to 4.7 percent short of their fT, and at fs and 125 C up to 1.4 percent.
-     - Not built yet. Gain stages must be held at all fifteen process and temperature corners.
-     - None yet (``emmfit:fifteen_corners``).
+     - ``emmfit size`` holds every case at all fifteen process and temperature corners, and the worst-gm corner is the worst of the fifteen. Evaluated on the forty-five tables, the old sizes fell 4.5 (nfet_strong) and 4.7 percent (lvt_strong) short of fT at ss_125C and 1.4 percent (nfet_strong) at fs_125C, and nfet_strong had its least gm at ss_125C (+5.9 percent), where the review had named fs_125C (+10.0 percent). Sized at fifteen corners, every case keeps at least 3.0 percent on both targets at every corner.
+     - ``tests/test_fifteen_corners.py::test_strong_case_meets_both_targets_at_a_fresh_hot_point`` (fresh points at ss_125C and fs_125C, fT 20.9 to 21.9 GHz against 20 GHz), ``test_worst_gm_corner_of_fifteen_in_any_place`` and ``test_worst_of_fifteen_is_found_in_any_order``.
    * - M3
      - nfet_between_grid is sized at 1.25 um with self-gain 165.2, while the table's 0.75 um gives 166.4, because the samples of a bin skip its table lengths.
      - Every table length inside a bin is a sample of the L search, and nfet_between_grid holds L between 1.1 and 1.25 um with its own ``l_min_um`` (G13).
@@ -276,8 +276,8 @@ Review of the third turn's plan changes
      - None yet (``track_hold_50m:*``).
    * - T3
      - Holding gain stages at fifteen corners only at the crossings would leave the committed size short of fT at ss and 125 C.
-     - Not built yet. CI must sweep all forty-five tables and hold every gain stage at all fifteen corners.
-     - None yet (``emmfit:fifteen_corners``).
+     - ``make tables`` sweeps the forty-five tables in CI, and ``emmfit size`` holds every gain stage at all fifteen corners, reading only the arrays and the VDS and VSB planes that it looks up. A missing table of any of the fifteen corners, or one whose record names another corner, stops the sizing with the file.
+     - CI prints the sweep time (``tables took ... s``). ``tests/test_table_records.py::test_missing_table_of_one_of_the_fifteen_corners_stops_the_sizing`` and ``test_table_of_another_of_the_fifteen_corners_stops_the_sizing``. ``tests/test_fifteen_corners.py::test_sizing_reads_four_planes_of_each_table`` counts the arrays that a sizing reads (60 for one case), and failed when the sizing was made to load each table whole in a scratch copy.
    * - T4
      - An on-resistance from the instance's gds misses both series resistances.
      - The tables take gm and gds to the terminals through the series resistances that each sweep measures.

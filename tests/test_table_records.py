@@ -10,7 +10,7 @@ import pytest
 
 from emmfit.lut import sweep
 from emmfit.lut.current import checked_table
-from emmfit.lut.sweep import CODE_MODULES, DEVICES, Corner, code_text, table_path
+from emmfit.lut.sweep import CODE_MODULES, DEVICES, Corner, all_corners, code_text, table_path
 from emmfit.lut.table import TableError
 from emmfit.sizing import __main__ as command
 from fresh_points import TABLES
@@ -32,9 +32,9 @@ def read_raw(path):
 
 
 def linked_tables(folder):
-    """A table folder of links to the swept tables, one link a device and corner."""
+    """A table folder of links to the swept tables, one link a device and corner, at all fifteen corners."""
     for device in DEVICES.values():
-        for corner in CORNERS:
+        for corner in all_corners():
             source = table_path(TABLES, device, corner)
             if not source.is_file():
                 pytest.fail(f"{source} missing; run make tables first")
@@ -78,6 +78,29 @@ def test_table_of_another_device_or_corner_stops_the_sizing(tmp_path, capsys, so
     assert status == 1 and not out.exists()
     assert f"{path}: not the table of nfet_01v8 at tt_27C" in err and told in err
     assert len(err.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("corner, source_corner, told", [
+    (Corner("sf", 125), Corner("fs", 125), "process 'fs' where 'sf' is expected"),
+    (Corner("tt", -40), Corner("tt", 125), "temp 125 where -40 is expected"),
+])
+def test_table_of_another_of_the_fifteen_corners_stops_the_sizing(tmp_path, capsys, corner, source_corner, told):
+    tables = linked_tables(tmp_path / "lut")
+    path = relink(tables, "nfet_01v8", corner, "nfet_01v8", source_corner)
+    status, out, err = run_size(tmp_path, tables, capsys)
+    print(err)
+    assert status == 1 and not out.exists()
+    assert f"{path}: not the table of nfet_01v8 at {corner.name}" in err and told in err
+
+
+def test_missing_table_of_one_of_the_fifteen_corners_stops_the_sizing(tmp_path, capsys):
+    tables = linked_tables(tmp_path / "lut")
+    path = table_path(tables, DEVICES["nfet_01v8"], Corner("fs", 27))
+    path.unlink()
+    status, out, err = run_size(tmp_path, tables, capsys)
+    print(err)
+    assert status == 1 and not out.exists()
+    assert f"{path}: table missing" in err
 
 
 def test_table_of_other_sweep_code_stops_the_sizing(tmp_path, capsys, monkeypatch):

@@ -41,7 +41,14 @@ RON_VDS = 0.005
 # well, carries the corner header and the finger line.
 CODE_MODULES = ("lut/sweep.py", "lut/raw.py", "ngspice.py")
 
-INSTANCE_VALUES = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd", "qg", "vth", "vgs", "vds")
+# Values saved at every point, and those saved at VSB = 0 only: the inner
+# voltages that give the series resistances and, where the device's cards hold
+# them constant, the overlap capacitances. Every saved value adds about a
+# twentieth to the run.
+BIASED_VALUES = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "capbd", "qg", "vth")
+OVERLAP_VALUES = ("cgso", "cgdo", "cgbo")
+INNER_VALUES = ("vgs", "vds")
+INSTANCE_VALUES = BIASED_VALUES + OVERLAP_VALUES + INNER_VALUES
 MODEL_LINE = re.compile(r"^\s*model\s+(xf\d+):(\S+)\s*$", re.MULTILINE)
 BIN_CARD = re.compile(r"^\.model\s+(\S+)\s+[np]mos\b(.*?)(?=^\.model|\Z)", re.MULTILINE | re.DOTALL)
 
@@ -55,6 +62,17 @@ class Device:
     name: str
     polarity: int
     finger_width: float
+    overlaps_move: bool = False
+
+    @property
+    def biased_values(self):
+        """Values saved at every bias point."""
+        return BIASED_VALUES + (OVERLAP_VALUES if self.overlaps_move else ())
+
+    @property
+    def zero_vsb_values(self):
+        """Values saved at VSB = 0 only."""
+        return (() if self.overlaps_move else OVERLAP_VALUES) + INNER_VALUES
 
     @property
     def subcircuit(self):
@@ -65,11 +83,12 @@ class Device:
         return f"m{self.subcircuit}"
 
 
-# Finger widths lie strictly inside one W bin of every L bin (1 um is an edge of all three)
+# Finger widths lie strictly inside one W bin of every L bin (1 um is an edge of all three).
+# The overlap capacitances of pfet_01v8 and nfet_01v8_lvt move with bias by 1 to 2 percent.
 DEVICES = {
     "nfet_01v8": Device("nfet_01v8", 1, 2.0),
-    "pfet_01v8": Device("pfet_01v8", -1, 2.0),
-    "nfet_01v8_lvt": Device("nfet_01v8_lvt", 1, 2.0),
+    "pfet_01v8": Device("pfet_01v8", -1, 2.0, overlaps_move=True),
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", 1, 2.0, overlaps_move=True),
 }
 
 
@@ -218,12 +237,15 @@ def deck(device, corner, lengths):
         lines.append(f"Vi{index} d d{index} 0")
         lines.append(finger_line(f"F{index}", (f"d{index}", "g", "0", "b"), device.name, device.finger_width, length))
         saves.append(f"i(vi{index})")
-        saves.extend(vector(device, index, value) for value in INSTANCE_VALUES)
+    biased = saves + [vector(device, index, value) for index in range(len(lengths)) for value in device.biased_values]
+    zero_vsb = [vector(device, index, value) for index in range(len(lengths)) for value in device.zero_vsb_values]
 
     # Sweep VDS inside VGS at each VSB, the triode points apart
-    lines += [".control", "set num_threads=1", "set filetype=binary", "save " + " ".join(saves)]
+    lines += [".control", "set num_threads=1", "set filetype=binary", "save " + " ".join(biased + zero_vsb)]
     stop_vgs, step_vgs = sign * VGS[-1], sign * (VGS[1] - VGS[0])
     for position, vsb in enumerate(VSB):
+        if position == 1:
+            lines += ["delete all", "save " + " ".join(biased)]
         lines.append(f"alter vb dc = {-sign * vsb:g}")
         lines.append(f"dc vd {sign * VDS[2]:g} {sign * VDS[-1]:g} {sign * (VDS[3] - VDS[2]):g} vg 0 {stop_vgs:g} {step_vgs:g}")
         lines.append(f"write sat{position}.raw")
@@ -243,7 +265,7 @@ def check_axis(values, expected, name, path):
         raise SweepError(f"{path}: the swept {name} does not follow the table's axis")
 
 
-def read_block(path, device, lengths, vds):
+def read_block(path, device, lengths, vds, values=INSTANCE_VALUES):
     """One VSB of the sweep: arrays (L, VDS, VGS) of the raw quantities."""
     data = read_raw(path)
     sign = device.polarity
@@ -253,11 +275,11 @@ def read_block(path, device, lengths, vds):
     block = {}
     for index in range(len(lengths)):
         current = sign * data_vector(data, f"i(vi{index})", path)
-        values = {"id": current}
-        for value in INSTANCE_VALUES:
+        found = {"id": current}
+        for value in values:
             name = vector(device, index, value)
-            values[value] = data_vector(data, name if name in data else f"v({name})", path)
-        for key, series in values.items():
+            found[value] = data_vector(data, name if name in data else f"v({name})", path)
+        for key, series in found.items():
             block.setdefault(key, []).append(series.reshape(shape).T)
     return {key: np.array(series) for key, series in block.items()}
 
@@ -297,15 +319,28 @@ def build_arrays(folder, device, lengths):
     folder = Path(folder)
     blocks = []
     for position in range(len(VSB)):
-        triode = read_block(folder / f"triode{position}.raw", device, lengths, np.array(VDS_TRIODE))
-        saturation = read_block(folder / f"sat{position}.raw", device, lengths, np.array(VDS[2:]))
+        values = INSTANCE_VALUES if position == 0 else device.biased_values
+        triode = read_block(folder / f"triode{position}.raw", device, lengths, np.array(VDS_TRIODE), values)
+        saturation = read_block(folder / f"sat{position}.raw", device, lengths, np.array(VDS[2:]), values)
         blocks.append({key: np.concatenate([triode[key], saturation[key]], axis=1) for key in triode})
-    raw = {key: np.stack([block[key] for block in blocks], axis=1) for key in blocks[0]}
+    raw = {key: np.stack([block[key] for block in blocks], axis=1) for key in blocks[1 if len(blocks) > 1 else 0]}
+    at_zero = blocks[0]
+
+    # Overlap capacitances of each finger, held over the biases of VSB = 0
+    for name in device.zero_vsb_values:
+        if name not in OVERLAP_VALUES:
+            continue
+        values = at_zero[name].reshape(len(lengths), -1)
+        spread = values.max(axis=1) - values.min(axis=1)
+        if np.any(spread > 1e-6 * np.abs(values).max(axis=1) + 1e-24):
+            index = int(np.argmax(spread))
+            raise SweepError(f"{folder}: {name} of the finger at L = {lengths[index]:g} um moves with bias, "
+                             f"from {values[index].min():.6g} to {values[index].max():.6g} F")
+        raw[name] = np.broadcast_to(values[:, :1, None, None], raw["gm"].shape)
 
     # Series resistance from the full-bias points at VSB = 0
     vgs_grid, vds_grid = np.meshgrid(np.array(VGS), np.array(VDS))
-    at_zero = {key: raw[key][:, 0] for key in ("id", "vgs", "vds")}
-    flat = {key: value.reshape(len(lengths), -1) for key, value in at_zero.items()}
+    flat = {key: at_zero[key].reshape(len(lengths), -1) for key in ("id", "vgs", "vds")}
     rs, rd = series_resistance(flat, lengths, vgs_grid.ravel(), vds_grid.ravel(), folder)
     rs4 = rs[:, None, None, None]
     rd4 = rd[:, None, None, None]

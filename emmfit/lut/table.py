@@ -4,6 +4,7 @@ import json
 import math
 import numbers
 import zipfile
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,12 @@ BIAS_AXES = ("vsb", "vds", "vgs")
 RECORD_KEYS = ("format", "device", "process", "temp", "finger_width", "ngspice", "models", "axes", "models_of_l")
 UNITS = {"l": "um", "vgs": "V", "vds": "V", "vsb": "V"}
 TOLERANCE = 1e-9
+
+# Arrays read from table files, by figure, for the tests of what a sizing loads
+ARRAYS_READ = Counter()
+
+# What each derived figure is computed from
+SOURCES = {"gm_id": ("gm", "id"), "id_w": ("id",), "ft": ("gm", "cgg"), "gm_gds": ("gm", "gds")}
 
 
 class TableError(Exception):
@@ -84,15 +91,66 @@ def load_table(path):
         if values.dtype.kind != "f":
             raise TableError(f"{path}: garbled table ({name} holds {values.dtype}, not numbers)")
         arrays[name] = values.astype(np.float64)
+        ARRAYS_READ[name] += 1
     return Table(path, arrays, record)
+
+
+def plane_indices(axis, value, name, path):
+    """The two points of an axis around a value, as a slice."""
+    axis = np.asarray(axis, dtype=np.float64)
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise TableError(f"{path}: {name} = {value!r} is not a number")
+    if value < axis[0] - TOLERANCE or value > axis[-1] + TOLERANCE:
+        raise TableError(f"{path}: {name} = {value:g} {UNITS[name]} is outside the table's axis, "
+                         f"{axis[0]:g} to {axis[-1]:g} {UNITS[name]}")
+    upper = min(max(int(np.searchsorted(axis, value - TOLERANCE)), 1), len(axis) - 1)
+    return slice(upper - 1, upper + 1)
+
+
+def load_planes(path, figures, vds, vsb):
+    """A table of the figures named at the VDS and VSB points around one bias only, read one array at a time."""
+    path = Path(path)
+    names = []
+    for figure in figures:
+        if figure not in QUANTITIES:
+            raise TableError(f"{path}: no figure {figure!r}; the table holds {', '.join(QUANTITIES)}")
+        for name in SOURCES.get(figure, (figure,)):
+            if name not in names:
+                names.append(name)
+    with open_table(path) as data:
+        try:
+            if "record" not in data.files:
+                raise TableError(f"{path}: garbled table (no record)")
+            record = parse_record(str(data["record"]), path)
+            vsb_slice = plane_indices(record["axes"]["vsb"], vsb, "vsb", path)
+            vds_slice = plane_indices(record["axes"]["vds"], vds, "vds", path)
+            arrays = {}
+            for name in names:
+                if name not in data.files:
+                    raise TableError(f"{path}: garbled table (no {name})")
+                values = data[name]
+                ARRAYS_READ[name] += 1
+                if values.dtype.kind != "f":
+                    raise TableError(f"{path}: garbled table ({name} holds {values.dtype}, not numbers)")
+                expected = (len(record["axes"]["l"]), len(record["axes"]["vsb"]))
+                if values.shape[:2] != expected:
+                    raise TableError(f"{path}: garbled table ({name} has shape {values.shape}, axes give {expected} first)")
+                cut = values[:, vsb_slice] if name in RESISTANCES else values[:, vsb_slice, vds_slice]
+                arrays[name] = np.array(cut, dtype=np.float64)
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
+            raise TableError(f"{path}: not a readable table ({error})") from None
+    record = dict(record, axes=dict(record["axes"], vsb=record["axes"]["vsb"][vsb_slice],
+                                    vds=record["axes"]["vds"][vds_slice]))
+    return Table(path, arrays, record, figures=tuple(figures))
 
 
 class Table:
     """One device at one corner, with interpolated lookups."""
 
-    def __init__(self, path, stored, record):
+    def __init__(self, path, stored, record, figures=None):
         self.path = Path(path)
         self.record = record
+        self.figures = figures
         self.axes = {name: np.array(values, dtype=np.float64) for name, values in record["axes"].items()}
         self.models_of_l = list(record["models_of_l"])
         self.finger_width = float(record["finger_width"])
@@ -101,6 +159,8 @@ class Table:
         self.arrays = {}
         for name in STORED + RESISTANCES:
             if name not in stored:
+                if figures is not None:
+                    continue
                 raise TableError(f"{path}: garbled table (no {name})")
             expected = ron_shape if name in RESISTANCES else shape
             if stored[name].shape != expected:
@@ -110,13 +170,20 @@ class Table:
             self.arrays[name] = stored[name]
 
         # Derived figures; gm/ID has no value without drain bias
+        def have(name):
+            return all(source in self.arrays for source in SOURCES[name])
+
         with np.errstate(divide="ignore", invalid="ignore"):
-            current = self.arrays["id"]
-            biased = (current > 0) & (self.arrays["gm"] > 0) & (self.axes["vds"][None, None, :, None] > 0)
-            self.arrays["gm_id"] = np.where(biased, self.arrays["gm"] / current, np.nan)
-            self.arrays["id_w"] = current / self.finger_width
-            self.arrays["ft"] = self.arrays["gm"] / (2 * math.pi * self.arrays["cgg"])
-            self.arrays["gm_gds"] = self.arrays["gm"] / self.arrays["gds"]
+            if have("gm_id"):
+                current = self.arrays["id"]
+                biased = (current > 0) & (self.arrays["gm"] > 0) & (self.axes["vds"][None, None, :, None] > 0)
+                self.arrays["gm_id"] = np.where(biased, self.arrays["gm"] / current, np.nan)
+            if have("id_w"):
+                self.arrays["id_w"] = self.arrays["id"] / self.finger_width
+            if have("ft"):
+                self.arrays["ft"] = self.arrays["gm"] / (2 * math.pi * self.arrays["cgg"])
+            if have("gm_gds"):
+                self.arrays["gm_gds"] = self.arrays["gm"] / self.arrays["gds"]
 
     @property
     def device(self):
@@ -185,6 +252,8 @@ class Table:
         """One figure at a length in um and a bias in V; vds is not used for ron, which is taken at 5 mV."""
         if name not in QUANTITIES:
             raise TableError(f"{self.path}: no figure {name!r}; the table holds {', '.join(QUANTITIES)}")
+        if name not in self.arrays:
+            raise TableError(f"{self.path}: {name} was not read; this table holds {', '.join(self.figures)} only")
         point = {"vgs": self.check_axis("vgs", vgs), "vsb": self.check_axis("vsb", vsb)}
         if name not in RESISTANCES:
             point["vds"] = self.check_axis("vds", vds)

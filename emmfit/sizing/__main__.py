@@ -6,22 +6,32 @@ import sys
 from pathlib import Path
 
 from emmfit.kit import KitError
-from emmfit.lut.current import checked_table
-from emmfit.lut.sweep import Corner, SweepError, ngspice_version
+from emmfit.lut.current import checked_planes
+from emmfit.lut.sweep import Corner, SweepError, all_corners, ngspice_version
 from emmfit.lut.table import TableError
 from emmfit.sizing.cases import load_cases
 from emmfit.sizing.gain import SizingError, size, size_by_habit
-from emmfit.sizing.report import comparison_text, design_text, summary
+from emmfit.sizing.report import comparison_text, design_text, margins, summary
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 
+# The figures that a gain sizing looks up, and with them the arrays it reads
+FIGURES = ("id", "gm", "gds", "cgg", "id_w", "ft", "gm_gds", "gm_id")
 
-def load_tables(folder, device, corners, version):
-    """The table of one device at each corner of the specification, by corner name, each checked against its record."""
+
+def sizing_corners(chip):
+    """The specification's corners by their names, then every other process and temperature of the tables."""
+    corners = [(corner.name, Corner(corner.process, corner.temp)) for corner in chip.corners]
+    taken = {corner for _, corner in corners}
+    return corners + [(corner.name, corner) for corner in all_corners() if corner not in taken]
+
+
+def load_tables(folder, request, corners, version):
+    """The planes of the request's device around its VDS and VSB at every corner, by corner name."""
     tables = {}
-    for corner in corners:
+    for name, corner in corners:
         try:
-            tables[corner.name] = checked_table(folder, device, Corner(corner.process, corner.temp), version)
+            tables[name] = checked_planes(folder, request.device, corner, FIGURES, request.vds, request.vsb, version)
         except SweepError as error:
             raise SizingError(str(error)) from None
     return tables
@@ -77,24 +87,27 @@ def main(argv=None):
         return 1
 
     try:
-        names = [corner.name for corner in cases.chip.corners]
+        corners = sizing_corners(cases.chip)
+        names = [name for name, _ in corners]
         version = ngspice_version()
         tables = {}
         sized, pairs, failures = [], [], []
         for request in cases.requests:
-            if request.device not in tables:
-                tables[request.device] = load_tables(args.tables, request.device, cases.chip.corners, version)
+            bias = (request.device, request.vds, request.vsb)
+            if bias not in tables:
+                tables[bias] = load_tables(args.tables, request, corners, version)
             try:
-                device = size(request, tables[request.device], names, cases.design_corner)
+                device = size(request, tables[bias], names, cases.design_corner)
             except SizingError as error:
                 print(f"emmfit size: {error}", file=sys.stderr)
                 failures.append(request.name)
                 continue
             sized.append(device)
             print(summary(device), flush=True)
+            print(margins(device), flush=True)
             if args.compare:
                 try:
-                    habit = size_by_habit(request, tables[request.device], names, cases.design_corner)
+                    habit = size_by_habit(request, tables[bias], names, cases.design_corner)
                 except SizingError as error:
                     print(f"emmfit size: by habit, {error}", file=sys.stderr)
                     habit = None

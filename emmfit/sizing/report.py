@@ -70,6 +70,12 @@ def summary(device):
     return text
 
 
+def margins(device):
+    """The margins over gm and fT at every corner, on one line."""
+    return "  margins of gm and fT: " + ", ".join(
+        f"{entry.corner} {entry.gm_margin_pct:+.1f} / {entry.ft_margin_pct:+.1f} %" for entry in device.corners)
+
+
 def fingers(device):
     if isinstance(device.fingers, int):
         return f"{device.fingers} x {device.finger_width:g} um"

@@ -20,11 +20,11 @@ The sampling switch MS and the devices that drive its bulk sit in an isolated p-
 
 ## Lookup tables
 
-`make tables` sweeps nfet_01v8, pfet_01v8 and nfet_01v8_lvt in batch ngspice at the process and temperature of each corner of the chip file (tt at 27 C, ss at -40 C and ff at 125 C), nine tables in all, into `build/lut/DEVICE/CORNER.npz`. It sweeps a table again only where the kit's model files, the ngspice version or the axes differ from what the table records, so a second run takes a few seconds. `make tables-all` sweeps all five process corners at -40, 27 and 125 C for the crossings, and `make tables-plot` writes plots of gm/ID, fT and on-resistance into `build/lut/plots`. `make test` runs `make tables` first, because the tests of the tables read them. The axes, the interpolation and the figures found are described in `doc/tables.rst`.
+`make tables` sweeps nfet_01v8, pfet_01v8 and nfet_01v8_lvt in batch ngspice at all five process corners (tt, ss, ff, sf and fs), each at -40, 27 and 125 C, forty-five tables in all, into `build/lut/DEVICE/CORNER.npz`. The specification's corners (tt at 27 C, ss at -40 C and ff at 125 C) are three of them. It sweeps a table again only where the kit's model files, the ngspice version, the axes or the sweep code differ from what the table records, so a second run takes about 10 s. `make tables-plot` writes plots of gm/ID, fT and on-resistance into `build/lut/plots`. `make test` runs `make tables` first, because the tests of the tables read them. The axes, the interpolation and the figures found are described in `doc/tables.rst`.
 
 ## Sizing gain stages
 
-`python3 -m emmfit size chips/gain_cases.toml` sizes each gain-stage case from its gm and fT targets. At the typical corner it finds, for each L, the gm/ID at which fT meets the target, takes the L of highest self-gain and sets the current and whole 2 um fingers. It then holds the current and width at every corner of the specification, raises the fT target until every corner meets it, and scales fingers and current together until the worst-gm corner meets gm. The sizes, with each corner's gm, fT, gm/ID, self-gain, VGS and margins, go to `design/gain_cases.toml`, which is generated. The tables run from L = 0.15 to 20.2 um, and a case whose L sits at an end of that axis or at its own bound says so. A case that can't be met stops the command with the case, the corner and the best figure, and so does a table whose record names another device, corner, kit or sweep code than its slot. The method, and a comparison with a sizing by habit (gm/ID of 10 at L = 0.5 um at tt), are in `doc/method.rst`.
+`python3 -m emmfit size chips/gain_cases.toml` sizes each gain-stage case from its gm and fT targets. At the typical corner it finds, for each L, the gm/ID at which fT meets the target, takes the L of highest self-gain and sets the current and whole 2 um fingers. It then holds the current and width at all fifteen process and temperature corners of the tables, raises the fT target until every corner meets it, and scales fingers and current together until the worst-gm corner meets gm. The sizes, with each corner's gm, fT, gm/ID, self-gain, VGS and margins, go to `design/gain_cases.toml`, which is generated. The tables run from L = 0.15 to 20.2 um, and a case whose L sits at an end of that axis or at its own bound says so. A case that can't be met stops the command with the case, the corner and the best figure, and so does a table whose record names another device, corner, kit or sweep code than its slot. The method, and a comparison with a sizing by habit (gm/ID of 10 at L = 0.5 um at tt), are in `doc/method.rst`.
 
 Until the hold buffer is built, the cases of `chips/gain_cases.toml` are the gain-stage devices of the predict bench, which holds Emmfit's gm and fT of each against a fresh ngspice operating point at every corner.
 
