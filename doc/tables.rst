@@ -1,7 +1,7 @@
 Lookup tables
 =============
 
-Emmfit sizes every transistor from tables swept in batch ngspice. A table holds one device at one process corner and temperature, over a grid of L, VGS, VDS and VSB, and every figure in it is what the kit's subcircuit shows at its four terminals. You sweep the tables of the chip's corners with ``make tables`` and all fifteen process and temperature corners with ``make tables-all``. The tables are written to ``build/lut/DEVICE/CORNER.npz`` (for example ``build/lut/nfet_01v8/ss_n40C.npz``) and are never committed.
+Emmfit sizes every transistor from tables swept in batch ngspice. A table holds one device at one process corner and temperature, over a grid of L, VGS, VDS and VSB, and every figure in it is what the kit's subcircuit shows at its four terminals. ``make tables`` sweeps all fifteen process and temperature corners, forty-five tables. The tables are written to ``build/lut/DEVICE/CORNER.npz`` (for example ``build/lut/nfet_01v8/ss_n40C.npz``) and are never committed.
 
 Devices and corners
 -------------------
@@ -30,7 +30,7 @@ Each table sweeps one finger in the form that Magic's extracted netlist carries 
 
 The series resistance is measured by each sweep from the drop between the terminals and the BSIM4 instance inside the subcircuit, in triode at VGS of 1.5 V and more. The figures above are those of every table of the run named under `Sweep time`_, at every length and temperature.
 
-``make tables`` sweeps the corners of ``chips/track_hold_20m.toml``, which are the specification's: tt at 27 C, ss at -40 C and ff at 125 C. The tables do not depend on the supply or on the resistor and capacitor corners. ``make tables-all`` adds sf and fs and sweeps all five at -40, 27 and 125 C, for the crossings.
+``make tables`` sweeps tt, ss, ff, sf and fs, each at -40, 27 and 125 C. The specification's corners are three of these (tt at 27 C, ss at -40 C and ff at 125 C), and the gain sizing holds every case at all fifteen. The tables do not depend on the supply or on the resistor and capacitor corners.
 
 Axes
 ----
@@ -84,6 +84,8 @@ Figures
    * - gm_id, id_w, ft, gm_gds
      - 1/V, A/um, Hz, 1
      - gm/ID, ID over the finger width, gm / (2 pi cgg) and gm/gds, from the figures above. gm/ID has no value at VDS = 0
+
+The sweep saves the values that move with bias at every point. The inner voltages that give the series resistances are saved at VSB = 0 only, and so are the overlap capacitances of nfet_01v8, which the sweep checks to be the same at every bias of VSB = 0 and then holds at the other VSB. Those of pfet_01v8 and nfet_01v8_lvt move with bias by 1 to 2 percent and are saved at every point. Each value saved at every point adds about a twentieth to the run, so this saves about 15 percent of a sweep of nfet_01v8, and the tables are the same to the last bit (compared at ff and 125 C for nfet_01v8 and pfet_01v8).
 
 The sweep sets gmin to 1e-18 S. The default of 1 pS across each junction would add about 1 pA a volt to the drain current, which is more than an off finger carries and would bend gm/ID and ron in weak inversion. Note that cgd turns negative for pfet_01v8 at L = 0.15 um at ff (about -0.03 fF at VGS = 1.0 V and VDS = 0.9 V), where the instance's own gate-drain term outweighs the overlap. A small-signal run at the terminals gives the same value.
 
@@ -244,7 +246,7 @@ Records
 
 Each table records the device, the process and temperature, the finger width, the axes, the ngspice version, the SHA-256 of every model file that the deck loads, and a hash of the deck and of the code that runs between ngspice and the stored arrays. That code is the sweep (``emmfit/lut/sweep.py``), the reader of ngspice's raw files (``emmfit/lut/raw.py``) and the batch run (``emmfit/ngspice.py``). The deck in the hash carries the corner's header and the finger's instance line. A table also records the model card of each length, the series resistances, the bin-edge steps and the time the sweep took. ``make tables`` sweeps a table again where any of the first group differs from the present kit and code, or where the table can't be read, and leaves the others as they are. A missing, truncated or garbled table is an error that names the file.
 
-``emmfit size`` reads the record of every table it takes and stops where it differs from what the slot and the present kit and code give, with the file and each difference: another device, process or temperature, another kit or ngspice, or other axes or sweep code. A table of pfet_01v8 linked into the slot of nfet_01v8, or the ff table in the slot of tt, is refused in this way (``tests/test_table_records.py``).
+``emmfit size`` reads the record of every table it takes and stops where it differs from what the slot and the present kit and code give, with the file and each difference: another device, process or temperature, another kit or ngspice, or other axes or sweep code. A table of pfet_01v8 linked into the slot of nfet_01v8, or the ff table in the slot of tt, is refused in this way (``tests/test_table_records.py``). After the record, the sizing reads only the arrays that it looks up, one at a time, and keeps only the two VDS and the two VSB points around the bias of each case. A lookup of a figure or bias that such a table did not read is an error.
 
 Accuracy
 --------
@@ -277,7 +279,7 @@ The second calculations at tt and 27 C agree with the tables as follows. ron aga
 Sweep time
 ----------
 
-In CI, on a clean clone of commit 7d58888 on 2 cores, ``make tables`` swept the nine tables, 22 lengths each, in 50 s with start-up, against a budget of 4 minutes. Before the L axis was taken past 4 um (16 lengths), CI of commit 573235a swept them in 35.9 s. ``python3 -m emmfit.lut --all --force`` of commit 573235a swept the 45 tables with 16 lengths in 59.5 s on 6 workers, 6.5 to 9.0 s a table. A second ``make tables`` with every table up to date takes a few seconds, most of it spent reading the tables to check them.
+In CI, on a clean clone of commit a015e60 on 2 cores, ``make tables`` swept the forty-five tables, 22 lengths each, in 191 s with start-up, against a budget of 4 minutes. CI of commit 7d58888, before the fifteen corners, swept the nine tables of the specification's corners in 50 s, and CI of commit 573235a, with 16 lengths, in 35.9 s. A second ``make tables`` with every table up to date takes about 10 s, most of it spent reading the forty-five tables to check them.
 
 Plots
 -----

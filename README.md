@@ -73,14 +73,14 @@ Every figure below comes from one `signoff run signoff/track_hold_20m.toml` of c
 
 The settling bench extrapolates the decay of the error where vout has not settled by the end of track. At ss_cold_low with the undersized switch the extrapolated 33.66 ns agreed with 33.50 ns from a 125 ns track phase on the schematic netlist (`tests/test_settling_second_simulation.py`).
 
-The predict bench gave these figures over the eleven gain cases in one `signoff run signoff/track_hold_20m.toml` of commit 7d58888, with the L axis to 20.2 um.
+The predict bench gave these figures over the eleven gain cases, sized at all fifteen process and temperature corners, in one `signoff run signoff/track_hold_20m.toml` of commit a015e60.
 
 | Figure | tt | ss_cold_low | ff_hot_high | Limit |
 |---|---|---|---|---|
-| gm_error_pct, predicted against simulated gm | 0.617 | 0.849 | 1.280 | at most 10 |
-| ft_error_pct, predicted against simulated fT | 0.607 | 0.824 | 1.251 | at most 10 |
+| gm_error_pct, predicted against simulated gm | 0.619 | 0.848 | 1.594 | at most 10 |
+| ft_error_pct, predicted against simulated fT | 0.608 | 0.823 | 1.724 | at most 10 |
 | gm_target_margin_pct, simulated gm over its target | 15.24 | 11.38 | 3.36 | at least 0 |
-| ft_target_margin_pct, simulated fT over its target | 12.07 | 18.15 | 3.22 | at least 0 |
+| ft_target_margin_pct, simulated fT over its target | 16.68 | 18.15 | 4.26 | at least 0 |
 
 The SFDR, droop and stress benches gave these figures in one `signoff run signoff/track_hold_20m.toml` of commit e709bee. `doc/benches.rst` describes each bench and its second calculation.
 
