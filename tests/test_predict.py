@@ -363,3 +363,15 @@ def test_whole_run_on_the_grid_case(signoff, capsys):
     assert (folder / "predict.sp").is_file() and (folder / "predict.log").is_file()
     text = (folder / "predict.sp").read_text()
     assert f".include {signoff['SIGNOFF_HEADER']}" in text and f".include {signoff['SIGNOFF_NETLIST']}" in text
+
+
+def test_switch_part_with_a_missing_block_file_fails(signoff, capsys, tmp_path):
+    assert predict.main([str(GRID), "--block", str(tmp_path / "none.toml")]) == 2
+    assert "none.toml" in capsys.readouterr().err
+
+
+def test_switch_part_with_a_netlist_without_the_switch_fails(signoff, capsys):
+    assert predict.main([str(GRID), "--block", str(CASES.parent.parent / "design" / "track_hold_20m.toml")]) == 2
+    err = capsys.readouterr().err
+    print(err)
+    assert "predict: error:" in err and "track_hold.spice" in err

@@ -9,10 +9,17 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from emmfit.bench.waveform import MeasurementError
-from emmfit.lut.sweep import DEVICES
+from emmfit.bench import ron
+from emmfit.bench.waveform import MeasurementError, input_file
+from emmfit.design import DesignError, load_chip, load_design
+from emmfit.kit import KitError
+from emmfit.lut.current import checked_table
+from emmfit.lut.sweep import DEVICES, Corner
+from emmfit.lut.table import TableError
 from emmfit.netlist import finger_line
 from emmfit.ngspice import NgspiceError, run_batch
+from emmfit.sizing.extraction import ExtractionError, read_extracted
+from emmfit.sizing.switch import SwitchError
 
 FORMAT = 1
 DEFAULT_FILE = "design/gain_cases.toml"
@@ -23,6 +30,7 @@ SERVO_GAIN = 1e6
 CURRENT_TOLERANCE = 1e-3
 INSTANCE_VALUES = ("vth",)
 FIGURES = ("gm_error_pct", "ft_error_pct", "gm_target_margin_pct", "ft_target_margin_pct")
+REPOSITORY = Path(__file__).resolve().parents[2]
 OP_LINE = "predict_op"
 AC_LINE = "predict_ac"
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
@@ -351,16 +359,13 @@ def environment():
     return values
 
 
-def input_file(value, name):
-    path = Path(value).resolve()
-    if not path.is_file():
-        raise MeasurementError(f"{value}: file not found ({name})")
-    return path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="predict", description="Predicted gm and fT of the sized devices against ngspice.")
     parser.add_argument("file", nargs="?", default=DEFAULT_FILE, help=f"prediction file of emmfit size (default: {DEFAULT_FILE})")
+    parser.add_argument("--block", help="size file of the block: also predict the on-resistance of its switch MS")
+    parser.add_argument("--chip", default="chips/track_hold_20m.toml", help="chip file, for the clock, input and corners")
+    parser.add_argument("--tables", default=os.environ.get("EMMFIT_LUT", str(REPOSITORY / "build" / "lut")),
+                        help="table folder (default $EMMFIT_LUT or build/lut)")
     args = parser.parse_args(argv)
     try:
         settings = environment()
@@ -378,14 +383,32 @@ def main(argv=None):
         for device, point in zip(devices, points):
             check_current(device, point)
         lines = report([compare(device, point) for device, point in zip(devices, points)])
-    except (PredictionError, MeasurementError, NgspiceError, OSError) as error:
+
+        # On-resistance of the sampling switch in the extracted block
+        ron_lines = switch_lines(args, settings, header, netlist, folder) if args.block else []
+    except (PredictionError, MeasurementError, NgspiceError, OSError, DesignError, KitError, TableError,
+            ExtractionError, SwitchError) as error:
         print(f"predict: error: {error}", file=sys.stderr)
         return 2
 
     print(f"{len(devices)} devices of {args.file} at {settings['SIGNOFF_CORNER']}, {FREQUENCY / 1e6:g} MHz")
-    for line in lines:
+    for line in lines + ron_lines:
         print(line)
     return 0
+
+
+def switch_lines(args, settings, header, netlist, folder):
+    """The on-resistance of MS in the extracted block against Emmfit's at each input level."""
+    chip = load_chip(args.chip)
+    corner = next((entry for entry in chip.corners if entry.name == settings["SIGNOFF_CORNER"]), None)
+    if corner is None:
+        raise MeasurementError(f"{args.chip}: no corner {settings['SIGNOFF_CORNER']} (SIGNOFF_CORNER)")
+    tables = {name: checked_table(args.tables, name, Corner(corner.process, corner.temp))
+              for name in ("nfet_01v8", "pfet_01v8")}
+    levels = ron.predict(load_design(args.block), chip, corner, read_extracted(netlist),
+                         tables["nfet_01v8"], tables["pfet_01v8"])
+    title = f"MS of {args.block} at {corner.name}, {ron.TEST_CURRENT * 1e6:g} uA into vout at the end of track"
+    return [title] + ron.report(ron.simulate(levels, header, netlist, chip, corner.vdd, folder))
 
 
 if __name__ == "__main__":

@@ -8,8 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from emmfit.bench.predict import input_file
-from emmfit.bench.waveform import MeasurementError
+from emmfit.bench.waveform import MeasurementError, input_file
 from emmfit.lut.raw import RawError, read_raw
 from emmfit.ngspice import NgspiceError, run_batch
 

@@ -107,3 +107,11 @@ def post_inputs(args, data_name):
     if not vdd > 0:
         raise MeasurementError(f"supply {supply!r} is not positive")
     return data, vdd
+
+
+def input_file(value, name):
+    """The resolved path of an input that must exist, named in the error by its role."""
+    path = Path(value).resolve()
+    if not path.is_file():
+        raise MeasurementError(f"{value}: file not found ({name})")
+    return path
