@@ -32,9 +32,9 @@ Every bench is a plain ngspice deck under ``benches/`` that instantiates ``track
      - ``max_pair_v``, ``max_forward_v``
      - ``emmfit.bench.stress`` (a command bench)
    * - predict
-     - Operating points of the sized gain-stage devices
-     - ``gm_error_pct``, ``ft_error_pct`` and their margins
-     - ``emmfit.bench.predict`` (a command bench)
+     - Operating points of the sized gain-stage devices, and three copies of the block at DC inputs of 0.3, 0.9 and 1.5 V with 10 uA stepped into vout halfway through one track phase
+     - ``gm_error_pct``, ``ft_error_pct`` and their margins, ``ron_error_pct``
+     - ``emmfit.bench.predict`` (a command bench), with ``emmfit.bench.ron`` for the switch (see ``doc/switch.rst``)
 
 SFDR and supply current
 -----------------------

@@ -39,7 +39,7 @@ Findings of the first review
      - Ron as 1/gds leaves out the kit's series diffusion resistance.
      - serious
      - The schematic netlist and the table sweep write nrd and nrs in the extracted form. The tables take ron from the terminal current at VDS = 5 mV, and gm, gds, gmb, cgg and cgd are corrected for the series resistances that each sweep measures (34.16 ohm a side for a 2 um finger of nfet_01v8, 116.87 ohm for pfet_01v8).
-     - ``tests/test_tables.py::test_table_matches_fresh_point_at_grid_points`` holds id, gm, fT, cgg, cgd and ron of fresh points within 1 percent at the nine tables (worst 0.0006 percent on the tables of commit 573235a). ``tests/test_tables_second_calculation.py`` compares ron with the slope of a DC sweep through VDS = 0 and gm with a finite difference of the terminal current, and shows that the table's gm lies 4.1 percent below the instance's at L = 0.15 um. The predict bench is not built yet (``track_hold_20m:spec:ron_prediction*``).
+     - ``tests/test_tables.py::test_table_matches_fresh_point_at_grid_points`` holds id, gm, fT, cgg, cgd and ron of fresh points within 1 percent at the nine tables (worst 0.0006 percent on the tables of commit 573235a). ``tests/test_tables_second_calculation.py`` compares ron with the slope of a DC sweep through VDS = 0 and gm with a finite difference of the terminal current, and shows that the table's gm lies 4.1 percent below the instance's at L = 0.15 um. The predict bench holds Emmfit's on-resistance of MS, the table's 1/gds at VDS = 0 at the estimated boost plus the extracted wires, against the block within 1.60, 5.87 and 7.88 percent at tt, ss_cold_low and ff_hot_high (``signoff run`` of commit 84a089b, ``doc/switch.rst``).
    * - R6
      - The table sweep breaks its time budget and CI's 60 minutes.
      - serious
@@ -172,8 +172,38 @@ Review of the gain sizing and the tables
      - ``tests/test_table_records.py``.
    * - M5
      - The table's ron lies 0.5 to 1.0 percent above 1/slope at VDS = 0, while 1/gds at VDS = 0 agrees within 0.04 percent.
-     - The switch terms will take 1/gds at VDS = 0 at the terminals, with the 5 mV figure as its second calculation. Not built yet.
-     - ``tests/test_tables_second_calculation.py`` compares ron with the slope of a DC sweep. The switch terms are pending (``emmfit:switch_terms``).
+     - ``emmfit.sizing.switch.on_resistance`` takes 1/gds at VDS = 0 at the terminals, with the 5 mV figure as its second calculation.
+     - ``tests/test_switch.py::test_on_resistance_against_the_five_millivolt_figure`` (0 to 1 percent) and ``tests/test_tables_second_calculation.py``, which compares ron with the slope of a DC sweep. The other switch terms are pending (``emmfit:switch_terms``).
+
+Findings of the switch terms
+----------------------------
+
+These came from the first on-resistance and boost terms, held against the extracted block by the predict bench and against the schematic by the review case ``benches/review/ron_track.sp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 34
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The wires from the ports vin and vout to MS add 209.9 ohm in series with it (103.5 and 106.4 ohm), 31 percent of the 670 ohm from port to port at tt and 0.3 V. A 1/gds of the device alone is 30 percent low against the block.
+     - major
+     - Emmfit's on-resistance adds the wire resistance of the extraction. The wires themselves belong to the layout move of the switch sizing, which must widen them, because they add to the settling time constant as well.
+     - ``tests/test_ron.py::test_wire_resistance_of_the_switch_by_hand`` and the predict bench in ``signoff run``. An ngspice operating point of the wire resistors alone gave 103.507 and 106.390 ohm.
+   * - W2
+     - The boost estimate is 114 mV high at ff_hot_high and vin = 1.5 V (1.473 against 1.358 V), because M2 returns charge from q to vdd while g lags q at the start of track, which an estimate of the end states leaves out. The on-resistance is then 7.9 percent low there.
+     - major
+     - Not built yet. The start of track must be a term of its own, sized with M4 and the clock phasing (``emmfit:switch_terms``).
+     - The predict bench prints VB predicted and simulated at every level. ``doc/switch.rst`` gives the nine points.
+   * - W3
+     - M7 goes on conducting below its threshold in track, so n rises to 1.37 to 1.67 V, far above vdd less its threshold, and takes more charge from g at a higher vin.
+     - minor
+     - The boost estimate integrates the table's current of M7 into n over the track phase.
+     - ``emmfit.sizing.switch.boost``, held against the simulated VB by the predict bench.
 
 Review of the sizing's inputs and worst-corner picks
 ----------------------------------------------------
@@ -281,7 +311,7 @@ Review of the third turn's plan changes
    * - T4
      - An on-resistance from the instance's gds misses both series resistances.
      - The tables take gm and gds to the terminals through the series resistances that each sweep measures.
-     - ``tests/test_tables_second_calculation.py`` compares ron with the slope of a DC sweep at the terminals. The switch terms that use it are pending (``emmfit:switch_terms``).
+     - ``tests/test_tables_second_calculation.py`` compares ron with the slope of a DC sweep at the terminals. The on-resistance term uses it, and the predict bench holds it against the block (W1). The other switch terms are pending (``emmfit:switch_terms``).
    * - T5
      - A keeper that holds n at vdd puts the full vdd on M8 in track and on the keeper in hold, and makes M7's drain junction a ground-referenced load on g.
      - Not built yet. The keeper belongs to the topology change of the switch sizing, and its consequences are carried by ``emmfit:switch_terms``.

@@ -2,7 +2,7 @@
 
 Emmfit is a sizing tool for analog blocks on the SkyWater SKY130 process (sky130A). It sizes transistors from lookup tables swept in ngspice at every process and temperature corner. Gain stages are sized with fT as the design variable, and sampling switches by on-resistance against channel charge, each at its own worst corner. Its first block is a single-ended bootstrapped track-and-hold, which Emmfit carries from one chip to the next by resizing it, not by redrawing it.
 
-This release holds the block for the 20 MS/s chip as a first hand sizing, with its schematic, layout and sign-off, the lookup tables, and the sizing of gain stages. The sizing of the switch is not built yet (see [What is open](#what-is-open)).
+This release holds the block for the 20 MS/s chip as a first hand sizing, with its schematic, layout and sign-off, the lookup tables, and the sizing of gain stages. Of the switch terms, the on-resistance and the boosted VGS are built and held against the extracted block (`doc/switch.rst`). The sizing of the switch from its terms is not built yet (see [What is open](#what-is-open)).
 
 ## The track-and-hold block
 
@@ -81,6 +81,13 @@ The predict bench gave these figures over the eleven gain cases, sized at all fi
 | ft_error_pct, predicted against simulated fT | 0.608 | 0.823 | 1.724 | at most 10 |
 | gm_target_margin_pct, simulated gm over its target | 15.24 | 11.38 | 3.36 | at least 0 |
 | ft_target_margin_pct, simulated fT over its target | 16.68 | 18.15 | 4.26 | at least 0 |
+
+The same bench measures the on-resistance of MS port to port in the extracted block at 0.3, 0.9 and 1.5 V at the end of track, against Emmfit's figure (the table's at the estimated boost, plus the wires of the extraction). In one `signoff run signoff/track_hold_20m.toml` of commit 84a089b the worst error was at 1.5 V at every corner.
+
+| Figure | tt | ss_cold_low | ff_hot_high | Limit |
+|---|---|---|---|---|
+| ron_error_pct, predicted against simulated on-resistance of MS | 1.60 | 5.87 | 7.88 | at most 10 |
+| on-resistance of MS at 1.5 V, simulated, ohm | 717.3 | 767.6 | 830.3 | |
 
 The SFDR, droop and stress benches gave these figures in one `signoff run signoff/track_hold_20m.toml` of commit e709bee. `doc/benches.rst` describes each bench and its second calculation.
 
