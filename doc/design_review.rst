@@ -282,8 +282,10 @@ A review of the gain sizing and the tables on a clean clone found the cases belo
      - The comparisons of capacitances and charges in ``tests/test_lut_table.py``, and of gm and cgg in ``tests/test_predict.py``, kept pytest.approx's absolute tolerance of 1e-12, so any femtofarad value passed them.
      - Those comparisons set ``abs=0``.
      - ``tests/test_lut_table.py`` and ``tests/test_predict.py::test_printed_values_are_read_with_signs_mirrored``.
-
-The listed miss of ``tests/test_sizing_second_simulation.py`` (lvt_strong at L = 0.21 um, 3.6 percent of current) stays an expected failure and is listed on ``signoff/pending`` as ``emmfit:second_simulation_lvt_strong``.
+   * - G17
+     - The listed miss of ``tests/test_sizing_second_simulation.py``: in the two-point bin of 0.185 to 0.25 um the table's current at L = 0.21 um lay 3.6 percent below a fresh point (lvt_strong at ff_hot_high).
+     - The L axis holds 0.215 um, so every bin from 0.185 um on has three points. lvt_strong now sits at 0.215 um, where the fresh current agrees within 0.12 percent, and the case is no longer an expected failure. New midway points at 0.2 and 0.235 um find nfet_01v8 at ff and 125 C 4.6 percent off at 0.2 um in weak inversion, which stays a listed miss (``emmfit:short_bin_nfet_ff``).
+     - ``tests/test_sizing_second_simulation.py::test_sized_vgs_and_self_gain_match_a_fresh_point[lvt_strong]`` and ``tests/test_tables.py::test_interpolation_in_the_short_bin``.
 
 Review of the third turn's plan changes
 ---------------------------------------

@@ -50,7 +50,7 @@ Each ``[[case]]`` of the request file holds these keys. The file also names the 
 
 The cases of ``chips/gain_cases.toml`` put each device in weak, moderate and strong inversion. ``ota_1mhz`` is the input pair of the reference's 1 MHz OTA (slide Design Example: 1MHz OTA), 31.4 uS into 5 pF with fT at 10 MHz. ``nfet_between_grid`` holds L between 1.1 and 1.25 um, between the table's 1.005 and 1.5 um, so that its figures come from the interpolation in L. Without ``l_min_um`` the search would take the table's own 0.75 um, whose self-gain at the fT target is higher.
 
-Holding every case at fifteen corners in place of three changed every size, because ss at 125 C, which the specification's three corners do not name, has the least gm and the least fT of almost every case. The worst-gm corner of all eleven cases moved from ff_hot_high to ss_125C, and the least fT of ten. Evaluated on the forty-five tables, the sizes held at three corners left nfet_strong and lvt_strong 4.5 and 4.7 percent short of their fT at ss_125C and nfet_strong 1.4 percent short at fs_125C, and put the least gm of nfet_strong at ss_125C (+5.9 percent). The fT target of nfet_moderate and lvt_strong took a second raise. The current rose by 0.0 to 13.4 percent (pfet_strong from 143.4 to 162.6 uA, nfet_strong from 449.1 to 493.6 uA), nfet_strong and lvt_strong went from 0.235 to 0.225 um, and the long cases moved by 1 to 2 percent in L (nfet_weak 12.245 um, lvt_weak 12.92 um, ota_1mhz 8.08 um, pfet_moderate 0.86 um). No finger count changed. The least margins at ss_125C are 3.0 to 3.6 percent, and fs at 125 C, which the review named, keeps 3.1 to 30.7 percent for gm and 3.8 to 7.5 percent for fT.
+Holding every case at fifteen corners in place of three changed every size, because ss at 125 C, which the specification's three corners do not name, has the least gm and the least fT of almost every case. The worst-gm corner of all eleven cases moved from ff_hot_high to ss_125C, and the least fT of ten. Evaluated on the forty-five tables, the sizes held at three corners left nfet_strong and lvt_strong 4.5 and 4.7 percent short of their fT at ss_125C and nfet_strong 1.4 percent short at fs_125C, and put the least gm of nfet_strong at ss_125C (+5.9 percent). The fT target of nfet_moderate and lvt_strong took a second raise. The current rose by 0.0 to 13.4 percent (pfet_strong from 143.4 to 162.6 uA, nfet_strong from 449.1 to 493.6 uA), nfet_strong and lvt_strong went from 0.235 to 0.225 um, and the long cases moved by 1 to 2 percent in L (nfet_weak 12.245 um, lvt_weak 12.92 um, ota_1mhz 8.08 um, pfet_moderate 0.86 um). No finger count changed. Adding the table length 0.215 um afterwards moved nfet_strong to 0.23 um and 515.0 uA, lvt_strong to 0.215 um and 161.3 uA, and pfet_strong to 160.1 uA, and left the other cases as they were. The least margins at ss_125C are 3.0 to 3.6 percent, and fs at 125 C, which the review named, keeps 3.1 to 30.7 percent for gm and 3.8 to 7.5 percent for fT.
 
 A sizing reads only the arrays that it looks up (id, gm, gds and cgg) and only the two VDS and the two VSB points around each case's bias, one array at a time, so the fifteen corners cost little memory. ``/usr/bin/time -v python3 -m emmfit size chips/gain_cases.toml --tables build/lut --out ... --compare ...`` on one core, on the forty-five tables of commit a015e60, took 24.1 s and peaked at 79.7 MiB, against 605 MiB for the first sizing, which loaded the nine tables of the specification's corners whole.
 
@@ -78,5 +78,4 @@ Limits
 - Every finger is 2 um wide, the tables' finger width. The least current at a given density is one finger's, so a small gm in strong inversion can be met with room to spare (``lvt_moderate`` has 11.7 percent of gm margin at its worst corner for that reason).
 - The self-gain is interpolated linearly in L, so its maximum over L tends to fall on a table length, which is why every table length is a sample of the search.
 - The bins above 4 um hold three table lengths each (4.005, 6 and 8 um, and 8.005, 12 and 20.2 um). At the sizes of nfet_weak (12.375 um), lvt_weak (13.1 um) and ota_1mhz (8.16 um) at the specification's corners the current and self-gain agreed with fresh points within 1.2 percent (``tests/test_sizing_second_simulation.py``).
-- nfet_strong and lvt_strong sit at 0.225 um in the two-point bin of 0.185 to 0.25 um. Fresh points at their sized VGS at ss and fs at 125 C carried 2.3 to 2.8 percent more current than the size file and met both targets, with fT 20.9 to 21.9 GHz against 20 GHz (``tests/test_fifteen_corners.py``).
-- Between 0.185 and 0.25 um a model bin holds only two table lengths. At L = 0.21 um at ff_hot_high the table's current lay 3.6 percent below a fresh point at the sized VGS (``tests/test_sizing_second_simulation.py``, kept as a listed miss).
+- The bin of 0.185 to 0.25 um held only two table lengths until 0.215 um was added. With two, the table's current at L = 0.21 um at ff_hot_high lay 3.6 percent below a fresh point at the sized VGS of lvt_strong, and fresh points of nfet_strong and lvt_strong at 0.225 um at ss and fs at 125 C carried 2.3 to 2.8 percent more current than the size file. With the third point, lvt_strong sits at 0.215 um and nfet_strong at 0.23 um, and the fresh points at ss and fs at 125 C agree with the size file within 0.2 percent of current and meet both targets, with fT 20.6 to 21.5 GHz against 20 GHz (``tests/test_fifteen_corners.py``, ``tests/test_sizing_second_simulation.py``). Midway between 0.185 and 0.215 um the interpolation of nfet_01v8 at ff and 125 C is still 4.6 percent off in weak inversion (a listed miss of ``tests/test_tables.py``).

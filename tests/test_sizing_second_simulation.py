@@ -16,9 +16,7 @@ CASES = (
     (Request("nfet_weak", "nfet_01v8", 20e-6, 5e6, 0.9, 0.0, margin_pct=3.0), "ff_hot_high"),
     (Request("lvt_weak", "nfet_01v8_lvt", 20e-6, 5e6, 0.9, 0.0, margin_pct=3.0), "ss_cold_low"),
     (Request("ota_1mhz", "nfet_01v8", 31.4e-6, 10e6, 0.6, 0.3, margin_pct=3.0), "tt"),
-    pytest.param(Request("lvt_strong", "nfet_01v8_lvt", 1e-3, 20e9, 0.6, 0.3, margin_pct=3.0), "ff_hot_high",
-                 marks=pytest.mark.xfail(strict=True, reason="L = 0.21 um lies in the two-point bin of 0.185 to "
-                                         "0.25 um, where the table's current was 3.6 percent below a fresh point")),
+    (Request("lvt_strong", "nfet_01v8_lvt", 1e-3, 20e9, 0.6, 0.3, margin_pct=3.0), "ff_hot_high"),
 )
 
 

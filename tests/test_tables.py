@@ -32,6 +32,8 @@ FINGER_POINTS = (
     Point(0.15, 1.8, 0.005, 0.4, fingers=4),
     Point(0.5, 1.0, 0.9, 0.0, fingers=3),
 )
+# Midway in the bin of 0.185 to 0.25 um, on both sides of its middle point 0.215 um
+SHORT_MIDPOINTS = (0.2, 0.235)
 MIDPOINTS = (0.3, 0.425, 0.625, 0.87, 1.25, 1.75, 2.5, 3.5, 5.0, 7.0, 10.0, 16.0)
 MIDPOINT_GM_ID = (10.0, 5.0)
 WEAK_GM_ID = 20.0
@@ -51,9 +53,9 @@ def lower_grid_length(lookup_table, length):
     return float(axis[np.searchsorted(axis, length) - 1])
 
 
-def midpoint_cases(lookup_table, targets):
+def midpoint_cases(lookup_table, targets, lengths=MIDPOINTS):
     points = []
-    for length in MIDPOINTS:
+    for length in lengths:
         for target in targets:
             points.append(Point(length, vgs_at_gm_id(lookup_table, lower_grid_length(lookup_table, length), target), 0.9, 0.0))
     return points
@@ -72,6 +74,7 @@ def fresh(tmp_path_factory):
             "single": [Point(point.length, point.vgs, point.vds, point.vsb) for point in FINGER_POINTS],
             "midpoint": midpoint_cases(lookup_table, MIDPOINT_GM_ID),
             "weak": midpoint_cases(lookup_table, (WEAK_GM_ID,)),
+            "short": midpoint_cases(lookup_table, MIDPOINT_GM_ID + (WEAK_GM_ID,), SHORT_MIDPOINTS),
         }
         points = [point for group in groups.values() for point in group]
         print(f"fresh points of {device} at {corner.name}: {len(points)}", flush=True)
@@ -186,3 +189,23 @@ def test_table_record_is_that_of_the_present_kit(device, corner):
     assert lookup_table.axes["l"][-1] == max(high for _, high in bins)
     print(f"{device} at {corner.name}: bin-edge steps",
           ", ".join(f"{step['edge']:g} um {100 * step['step']:.1f} percent" for step in lookup_table.record["steps"]))
+
+
+# A listed miss: at ff and 125 C, nfet_01v8 at L = 0.2 um and VGS = 0.4 V lies 4.6 percent off
+SHORT_MISS = ("nfet_01v8", "ff_125C")
+SHORT_CASES = [pytest.param(device, corner, id=name, marks=pytest.mark.xfail(
+    strict=True, reason="fT and ID/W of nfet_01v8 at L = 0.2 um, VGS = 0.4 V, ff and 125 C lie 4.6 percent above a fresh point"))
+    if (device, corner.name) == SHORT_MISS else pytest.param(device, corner, id=name) for (device, corner), name in zip(CASES, IDS)]
+
+
+@pytest.mark.parametrize("device,corner", SHORT_CASES)
+def test_interpolation_in_the_short_bin(fresh, device, corner):
+    lookup_table = fresh[device, corner]["table"]
+    worst, where = 0.0, None
+    for point, figures in fresh[device, corner]["short"]:
+        for name in ("ft", "id_w"):
+            value = lookup_table.lookup(name, point.length, point.vgs, point.vds, point.vsb)
+            if abs(error(value, figures[name])) > worst:
+                worst, where = abs(error(value, figures[name])), f"{name} at L = {point.length:g} um, VGS = {point.vgs:g} V"
+    print(f"{device} at {corner.name}: worst fT or ID/W error in the bin of 0.185 to 0.25 um {100 * worst:.2f} percent, {where}")
+    assert worst < 0.03

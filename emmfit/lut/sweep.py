@@ -29,7 +29,7 @@ GRID = 0.005
 
 # Lengths in um, to which the longest length of the model cards, each bin edge
 # inside and a point 5 nm above it are added
-LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 12.0)
+LENGTHS = (0.15, 0.18, 0.215, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 12.0)
 VGS = tuple(round(0.025 * step, 3) for step in range(81))
 VDS_TRIODE = (0.0, 0.005)
 VDS = VDS_TRIODE + tuple(round(0.05 * step, 3) for step in range(1, 41))
