@@ -61,7 +61,7 @@ The predict bench
 
 The predict bench holds every sized device against ngspice at each corner of the specification. It writes the device as its one-finger instances, biases it at the sized ID and VDS with a servo on the gate, and reads gm and the gate capacitance from a small-signal run at 1 MHz, with the kit's models of the corner that sign-off supplies. It prints the worst error of gm and of fT over the devices (``gm_error_pct``, ``ft_error_pct``, each at most 10 percent), and the least margin of the simulated gm and fT over their targets (``gm_target_margin_pct``, ``ft_target_margin_pct``, each at least 0). The prediction rows alone would pass a device that misses its targets, which the margin rows do not.
 
-In ``signoff run`` of commit a015e60, the worst errors were 0.619 percent for gm and 0.608 percent for fT at tt (both ``ota_1mhz``, whose VSB of 0.3 V lies between table points), 0.848 and 0.823 percent at ss_cold_low (``ota_1mhz``), and 1.594 and 1.724 percent at ff_hot_high (``nfet_strong``). The least margins were 3.36 percent for gm (``pfet_weak``) and 4.26 percent for fT (``nfet_between_grid``), both at ff_hot_high. The bench runs at the specification's three corners only, while ss_125C, which it does not run, sets the size of every case. The command's log of each corner, ``build/signoff/track_hold_20m/spec/predict/CORNER/command.log``, holds one line per device.
+In ``signoff run`` of commit 55f0d0e, the worst errors were 0.619 percent for gm and 0.608 percent for fT at tt (both ``ota_1mhz``, whose VSB of 0.3 V lies between table points), 0.848 and 0.823 percent at ss_cold_low (``ota_1mhz``), and 0.662 percent for gm (``ota_1mhz``) and 0.671 percent for fT (``pfet_weak``) at ff_hot_high. Before the table length 0.215 um, the run of commit a015e60 gave 1.594 and 1.724 percent at ff_hot_high, both for ``nfet_strong`` in the bin of 0.185 to 0.25 um. The least margins were 3.36 percent for gm (``pfet_weak``) and 4.26 percent for fT (``nfet_between_grid``), both at ff_hot_high. The bench runs at the specification's three corners only, while ss_125C, which it does not run, sets the size of every case. The command's log of each corner, ``build/signoff/track_hold_20m/spec/predict/CORNER/command.log``, holds one line per device.
 
 By habit and by Emmfit
 ----------------------

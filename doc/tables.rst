@@ -41,7 +41,7 @@ Axes
    * - Axis
      - Points
    * - L
-     - 0.15, 0.18, 0.185, 0.25, 0.255, 0.35, 0.5, 0.505, 0.75, 1, 1.005, 1.5, 2, 2.005, 3, 4, 4.005, 6, 8, 8.005, 12 and 20.2 um
+     - 0.15, 0.18, 0.185, 0.215, 0.25, 0.255, 0.35, 0.5, 0.505, 0.75, 1, 1.005, 1.5, 2, 2.005, 3, 4, 4.005, 6, 8, 8.005, 12 and 20.2 um
    * - VGS
      - 0 to 2.0 V in 25 mV steps
    * - VDS
@@ -239,7 +239,7 @@ Interpolation
 
 Between the points of the bias axes, a figure is interpolated linearly in VGS, VDS and VSB, in its logarithm where all the neighbouring values are positive, so that the exponential current of weak inversion is followed exactly. gm/ID, gm/gds, vth and qg are interpolated in their values.
 
-Between lengths, gm/ID, gm/gds, vth and qg are interpolated linearly in L. Every other figure (fT, ID/W, ID, the conductances, the capacitances and ron) is interpolated in its logarithm against the logarithm of L, through the three points of its bin where the bin has three (the bins from 0.25 to 4 um), and along a straight line through two points otherwise. The third point is used because a straight line through two points was off by up to 14 percent at fixed VGS in weak and moderate inversion, midway between 0.255 and 0.35 um and between 0.505 and 0.75 um. That figure comes from a probe script against fresh simulations at the nine tables of the specification's corners, run while the reader was written and not kept. With only two points in use, 8 tests of ``tests/test_tables.py`` and ``tests/test_lut_table.py`` fail. A lookup whose figure has no value, such as gm/ID at VDS = 0, is an error.
+Between lengths, gm/ID, gm/gds, vth and qg are interpolated linearly in L. Every other figure (fT, ID/W, ID, the conductances, the capacitances and ron) is interpolated in its logarithm against the logarithm of L, through the three points of its bin where the bin has three (every bin from 0.185 um on), and along a straight line through two points otherwise (0.15 to 0.18 um). The third point is used because a straight line through two points was off by up to 14 percent at fixed VGS in weak and moderate inversion, midway between 0.255 and 0.35 um and between 0.505 and 0.75 um. That figure comes from a probe script against fresh simulations at the nine tables of the specification's corners, run while the reader was written and not kept. With only two points in use, 8 tests of ``tests/test_tables.py`` and ``tests/test_lut_table.py`` fail. A lookup whose figure has no value, such as gm/ID at VDS = 0, is an error.
 
 Records
 -------
@@ -271,6 +271,9 @@ These figures come from ``python3 -m pytest -s tests/test_tables.py tests/test_t
    * - the same at gm/ID of about 20
      - 3 %
      - 2.26 % (ID/W of pfet_01v8 at 0.3 um at ss, -40 C)
+   * - fT and ID/W at 0.2 and 0.235 um, on both sides of 0.215 um, at gm/ID of about 20, 10 and 5
+     - 3 %
+     - 4.60 % (fT of nfet_01v8 at 0.2 um and VGS = 0.4 V at ff, 125 C, a listed miss); 1.83 % at every other device and corner
 
 The kit symbols' form of four fingers, W = 4 um with nf = 4, took another card and carried 0.568 of the current of four separate 1 um fingers of nfet_01v8 at tt (``test_total_width_with_nf_takes_another_bin``).
 
@@ -279,7 +282,7 @@ The second calculations at tt and 27 C agree with the tables as follows. ron aga
 Sweep time
 ----------
 
-In CI, on a clean clone of commit a015e60 on 2 cores, ``make tables`` swept the forty-five tables, 22 lengths each, in 191 s with start-up, against a budget of 4 minutes. CI of commit 7d58888, before the fifteen corners, swept the nine tables of the specification's corners in 50 s, and CI of commit 573235a, with 16 lengths, in 35.9 s. A second ``make tables`` with every table up to date takes about 10 s, most of it spent reading the forty-five tables to check them.
+In CI, on a clean clone of commit a015e60 on 2 cores, ``make tables`` swept the forty-five tables, 22 lengths each, in 191 s with start-up. With 0.215 um added (23 lengths), CI of commit 55f0d0e swept them in 202 s, against a budget of 4 minutes. CI of commit 7d58888, before the fifteen corners, swept the nine tables of the specification's corners in 50 s, and CI of commit 573235a, with 16 lengths, in 35.9 s. A second ``make tables`` with every table up to date takes about 10 s, most of it spent reading the forty-five tables to check them.
 
 Plots
 -----

@@ -73,16 +73,16 @@ Every figure below comes from one `signoff run signoff/track_hold_20m.toml` of c
 
 The settling bench extrapolates the decay of the error where vout has not settled by the end of track. At ss_cold_low with the undersized switch the extrapolated 33.66 ns agreed with 33.50 ns from a 125 ns track phase on the schematic netlist (`tests/test_settling_second_simulation.py`).
 
-The predict bench gave these figures over the eleven gain cases, sized at all fifteen process and temperature corners, in one `signoff run signoff/track_hold_20m.toml` of commit a015e60.
+The predict bench gave these figures over the eleven gain cases, sized at all fifteen process and temperature corners, in one `signoff run signoff/track_hold_20m.toml` of commit 55f0d0e.
 
 | Figure | tt | ss_cold_low | ff_hot_high | Limit |
 |---|---|---|---|---|
-| gm_error_pct, predicted against simulated gm | 0.619 | 0.848 | 1.594 | at most 10 |
-| ft_error_pct, predicted against simulated fT | 0.608 | 0.823 | 1.724 | at most 10 |
+| gm_error_pct, predicted against simulated gm | 0.619 | 0.848 | 0.662 | at most 10 |
+| ft_error_pct, predicted against simulated fT | 0.608 | 0.823 | 0.671 | at most 10 |
 | gm_target_margin_pct, simulated gm over its target | 15.24 | 11.38 | 3.36 | at least 0 |
 | ft_target_margin_pct, simulated fT over its target | 16.68 | 18.15 | 4.26 | at least 0 |
 
-The same bench measures the on-resistance of MS port to port in the extracted block at 0.3, 0.9 and 1.5 V at the end of track, against Emmfit's figure (the table's at the estimated boost, plus the wires of the extraction). In one `signoff run signoff/track_hold_20m.toml` of commit 84a089b the worst error was at 1.5 V at every corner.
+The same bench measures the on-resistance of MS port to port in the extracted block at 0.3, 0.9 and 1.5 V at the end of track, against Emmfit's figure (the table's at the estimated boost, plus the wires of the extraction). In one `signoff run signoff/track_hold_20m.toml` of commit 84a089b the worst error was at 1.5 V at every corner, and the run of 55f0d0e gave the same figures.
 
 | Figure | tt | ss_cold_low | ff_hot_high | Limit |
 |---|---|---|---|---|
