@@ -46,7 +46,7 @@ The wiring of the extraction takes over 0.1 V of the boost. Its largest parts ar
 The on-resistance of MS in the block
 ------------------------------------
 
-The predict bench (``python3 -m emmfit.bench.predict design/gain_cases.toml --block design/track_hold_20m.toml``) measures MS on the extracted block at each corner. Three copies of the block hold vin at 0.3, 0.9 and 1.5 V, and the clock of the chip runs one hold phase and one track phase. A current of 10 uA steps into vout halfway through track, and the on-resistance is the change of vout less vin, from just before the step to the end of track, over 10 uA. This is port to port, so it includes the wires from vin and vout to MS. Emmfit's figure is the table's on-resistance at the boosted VGS at the end of track plus the wire resistance from the port vin to the source of MS and from the port vout to its drain, which ``emmfit.sizing.extraction`` finds by nodal analysis of the extracted resistors. ``ron_error_pct`` is the worst error over the three levels.
+The predict bench (``python3 -m emmfit.bench.predict design/gain_cases.toml --block design/track_hold_20m.toml``) measures MS on the extracted block at each corner. Three copies of the block hold vin at 0.3, 0.9 and 1.5 V, and the clock of the chip runs one hold phase and one track phase. A current of 10 uA steps into vout halfway through track, and the on-resistance is the change of vout less vin, from just before the step to the end of track, over 10 uA. This is port to port, so it includes the wires from vin and vout to MS. Emmfit's figure is the table's on-resistance at the boosted VGS at the end of track plus the wire resistance from the port vin to the source of MS and from the port vout to its drain, which ``emmfit.extraction`` finds by nodal analysis of the extracted resistors. ``ron_error_pct`` is the worst error over the three levels. The log gives, for the worst level, the charge of every element on g, q and n in hold and in track, with the source of each number (the size file and kit, the extraction or the table).
 
 In ``signoff run`` of commit 84a089b the figures were as follows. The wire resistance is 103.5 ohm on the vin side and 106.4 ohm on the vout side, 209.9 ohm in all, at every corner. An ngspice operating point of the wire resistors alone gave the same two values.
 

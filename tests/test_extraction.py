@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from emmfit.sizing.extraction import (ExtractionError, base, coupling, effective_resistance, find_devices,
+from emmfit.extraction import (ExtractionError, base, coupling, effective_resistance, find_devices,
                                       read_extracted, value)
 
 CASE = Path(__file__).parent / "cases" / "extraction_block.spice"

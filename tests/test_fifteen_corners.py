@@ -103,6 +103,7 @@ def test_sizing_reads_four_planes_of_each_table(tmp_path, monkeypatch, capsys):
 def test_planes_hold_two_points_of_vds_and_vsb(planes):
     table = planes["nfet_01v8"]["tt"]
     assert list(table.axes["vds"]) == [0.85, 0.9] and list(table.axes["vsb"]) == [0.0, 0.2]
+    assert len(table.record["axes"]["vds"]) == 42 and len(table.record["axes"]["vsb"]) == 10
     assert {name: array.shape[1:3] for name, array in table.arrays.items()} == {
         name: (2, 2) for name in ("id", "gm", "gds", "cgg", "gm_id", "id_w", "ft", "gm_gds")}
 

@@ -8,7 +8,7 @@ import pytest
 from emmfit.bench import ron
 from emmfit.bench.waveform import MeasurementError
 from emmfit.design import load_chip, load_design
-from emmfit.sizing.extraction import read_extracted
+from emmfit.extraction import read_extracted
 from emmfit.sizing.switch import on_resistance
 from test_switch import tables  # noqa: F401
 
@@ -46,7 +46,8 @@ def test_missing_or_garbled_figures_fail(text, message):
 
 # The worst level
 def level(name, predicted, simulated):
-    return ron.Level(name, 0.9, predicted, predicted - 200, 200, 1.5, 1.4, simulated, 1.5)
+    return ron.Level(name, 0.9, predicted, predicted - 200, 200, 1.5, 1.4, simulated=simulated, simulated_boost=1.5,
+                     terms=(("CB", "size file and kit", 270e-15, 270e-15 - 1e-15 * predicted / 700),))
 
 
 @pytest.mark.parametrize("errors, worst", [
@@ -58,6 +59,8 @@ def level(name, predicted, simulated):
 def test_worst_level_in_any_order(errors, worst):
     levels = [level(name, 700 * (1 + error / 100), 700) for name, error in zip(ron.LEVELS, errors)]
     lines = ron.report(levels)
+    assert lines[-4] == f"charge of g, q and n at the {worst} level, fC: hold, track, element (source of the number)"
+    assert lines[-3].endswith("CB (size file and kit)")
     assert lines[-2].startswith(f"ron_error_pct comes from the {worst} level")
     assert lines[-1] == f"ron_error_pct = {max(errors):.4f}"
 
@@ -108,6 +111,8 @@ def test_prediction_is_the_switch_at_its_boost_plus_the_wires(tables):  # noqa: 
     assert [entry.name for entry in levels] == list(ron.LEVELS)
     for entry in levels:
         print(f"{entry.name}: VB {entry.boost:.4f} V, n {entry.keeper:.3f} V, Ron {entry.predicted:.1f} ohm")
+        assert ("wiring g to vss", "extraction") in [(name, source) for name, source, _, _ in entry.terms]
+        assert abs(sum(hold - track for _, _, hold, track in entry.terms)) < 1e-17
         assert entry.wiring == pytest.approx(300.0)
         assert entry.device == pytest.approx(on_resistance(tables["nfet_01v8"], 0.15, entry.boost, 0.0, 1), rel=1e-12)
         assert entry.predicted == pytest.approx(entry.device + entry.wiring, rel=1e-12)

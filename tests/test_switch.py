@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from emmfit.design import load_design
 from emmfit.lut.sweep import Corner
 from emmfit.sizing import switch
 from emmfit.sizing.switch import Bootstrap, Part, SwitchError, boosted_voltage, mim_capacitance, on_resistance
@@ -88,3 +89,9 @@ def test_wiring_to_an_unknown_net_fails(tables):
 def test_charge_that_no_track_voltage_holds_fails(tables):
     with pytest.raises(SwitchError, match="no track voltage"):
         boosted_voltage(circuit(tables, {}, boost=0.0), 1.8, 0.9, 0.0)
+
+
+def test_wiring_of_a_net_outside_the_boost_fails(tables):
+    design = load_design(REPOSITORY / "design" / "track_hold_20m.toml")
+    with pytest.raises(SwitchError, match="wiring of net 'p' given"):
+        switch.bootstrap(design, tables["nfet_01v8"], tables["pfet_01v8"], {"p": {"vss": 1e-15}}, "nom")

@@ -18,7 +18,7 @@ from emmfit.lut.sweep import DEVICES, Corner
 from emmfit.lut.table import TableError
 from emmfit.netlist import finger_line
 from emmfit.ngspice import NgspiceError, run_batch
-from emmfit.sizing.extraction import ExtractionError, read_extracted
+from emmfit.extraction import ExtractionError, read_extracted
 from emmfit.sizing.switch import SwitchError
 
 FORMAT = 1

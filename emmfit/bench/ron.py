@@ -2,11 +2,11 @@
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from emmfit.bench.waveform import MeasurementError
 from emmfit.ngspice import run_batch
-from emmfit.sizing.extraction import coupling, effective_resistance, find_devices
+from emmfit.extraction import coupling, effective_resistance, find_devices
 from emmfit.sizing.switch import bootstrap, boost, on_resistance
 
 DECK = "ron.sp"
@@ -26,6 +26,7 @@ class Level:
     wiring: float
     boost: float
     keeper: float
+    terms: tuple = ()
     simulated: float = math.nan
     simulated_boost: float = math.nan
 
@@ -110,17 +111,17 @@ def predict(design, chip, corner, extracted, nfet, pfet):
     hold, _, _, end = timing(chip)
     levels = []
     for name, vin in input_levels(chip).items():
-        gate, keeper, _ = boost(circuit, corner.vdd, vin, end - hold)
+        gate, keeper, terms = boost(circuit, corner.vdd, vin, end - hold)
         device = on_resistance(nfet, switch.length, gate - vin, 0.0, switch.fingers)
-        levels.append(Level(name, vin, device + wiring, device, wiring, gate - vin, keeper))
+        shares = tuple((term.name, term.source, term.hold, term.at(gate)) for term in terms)
+        levels.append(Level(name, vin, device + wiring, device, wiring, gate - vin, keeper, shares))
     return levels
 
 
 def simulate(levels, header, netlist, chip, vdd, folder):
     (folder / DECK).write_text(deck(header, netlist, chip, vdd))
     printed = read_printed(run_batch(folder, DECK, NGSPICE_TIMEOUT))
-    return [Level(**{**level.__dict__, "simulated": printed[level.name][0], "simulated_boost": printed[level.name][1]})
-            for level in levels]
+    return [replace(level, simulated=printed[level.name][0], simulated_boost=printed[level.name][1]) for level in levels]
 
 
 def report(levels):
@@ -137,6 +138,8 @@ def report(levels):
     for level in levels[1:]:
         if level.error_pct > worst.error_pct:
             worst = level
+    lines.append(f"charge of g, q and n at the {worst.name} level, fC: hold, track, element (source of the number)")
+    lines += [f"  {hold * 1e15:9.3f} {track * 1e15:9.3f}  {name} ({source})" for name, source, hold, track in worst.terms]
     lines += [f"ron_error_pct comes from the {worst.name} level, {worst.vin:g} V",
               f"ron_error_pct = {worst.error_pct:.4f}"]
     return lines

@@ -9,10 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from emmfit.bench.waveform import MeasurementError, input_file
+from emmfit.extraction import (CELL, TERMINALS, TRANSISTORS, ExtractionError, base, logical_lines, positional,
+                               read_extracted)
 from emmfit.lut.raw import RawError, read_raw
 from emmfit.ngspice import NgspiceError, run_batch
 
-CELL = "track_hold"
 LIMIT_V = 1.95
 WORST_PAIRS = 10
 WORST_JUNCTIONS = 5
@@ -20,14 +21,7 @@ NGSPICE_TIMEOUT = 1200
 SUPPLY = "vdd"
 SUBSTRATE = "vss"
 GROUND = ("0", "gnd")
-TRANSISTORS = {f"sky130_fd_pr__{name}": polarity for name, polarity in (
-    ("nfet_01v8", 1), ("nfet_01v8_lvt", 1),
-    ("pfet_01v8", -1), ("pfet_01v8_lvt", -1), ("pfet_01v8_hvt", -1))}
-CAPACITORS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
-TERMINALS = ("drain", "gate", "source", "bulk")
 PAIRS = ((0, 1), (0, 2), (0, 3), (1, 2), (1, 3), (2, 3))
-WIRING = ("R", "C")
-SOURCES = ("V", "I", "B", "E", "F", "G", "H")
 
 
 @dataclass(frozen=True)
@@ -63,90 +57,17 @@ class Stress:
     above: float = 0.0
 
 
-def base(net):
-    return net.split("__")[0].lower()
-
-
-def logical_lines(text, path):
-    """(line number, text) of each line with its + continuations joined, comments dropped."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise MeasurementError(f"{path}:{number}: continuation with no line before it")
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
-            continue
-        joined.append((number, stripped))
-    return joined
-
-
-def positional(words):
-    return [word for word in words if "=" not in word]
-
-
-def read_device(words, where):
-    name = words[0]
-    fields = positional(words[1:])
-    if not fields:
-        raise MeasurementError(f"{where}: {name} names no model")
-    model, nets = fields[-1].lower(), tuple(fields[:-1])
-    if model in TRANSISTORS:
-        wanted = "4 (drain, gate, source, bulk)"
-        if len(nets) != 4:
-            raise MeasurementError(f"{where}: {name} has {count(len(nets), 'node')} where a {model} has {wanted}")
-    elif model in CAPACITORS:
-        if len(nets) != 2:
-            raise MeasurementError(f"{where}: {name} has {count(len(nets), 'node')} where a {model} has 2")
-    else:
-        raise MeasurementError(f"{where}: {name} is a {model}, not a kit transistor or capacitor that the bench knows")
-    return Device(name, model, nets)
-
-
 def read_subcircuit(path, cell=CELL):
     """Ports, devices and counts of wiring parasitics and sources of one .subckt."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-    lines = logical_lines(path.read_text(errors="replace"), path)
-    starts = [index for index, (_, line) in enumerate(lines)
-              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1].lower() == cell]
-    if not starts:
-        raise MeasurementError(f"{path}: no .subckt {cell}")
-    if len(starts) > 1:
-        raise MeasurementError(f"{path}: .subckt {cell} is defined {len(starts)} times")
-    ports = tuple(positional(lines[starts[0]][1].split()[2:]))
-
-    # Sort each line of the body into devices, wiring and sources
-    devices, wiring, sources = [], 0, 0
-    for number, line in lines[starts[0] + 1:]:
-        words = line.split()
-        where = f"{path}:{number}"
-        keyword = words[0].lower()
-        if keyword == ".ends":
-            break
-        if keyword.startswith("."):
-            raise MeasurementError(f"{where}: {words[0]} inside .subckt {cell} is not read")
-        letter = words[0][0].upper()
-        if letter == "X":
-            devices.append(read_device(words, where))
-        elif letter in WIRING:
-            wiring += 1
-        elif letter in SOURCES:
-            sources += 1
-        else:
-            raise MeasurementError(f"{where}: {words[0]} is an element that the bench does not judge or skip")
-    else:
-        raise MeasurementError(f"{path}: .subckt {cell} has no .ends")
-    if not devices:
+    try:
+        extracted = read_extracted(path, cell)
+    except ExtractionError as error:
+        raise MeasurementError(str(error)) from None
+    if not extracted.devices:
         raise MeasurementError(f"{path}: .subckt {cell} holds no transistor or capacitor")
-    names = [device.name.lower() for device in devices]
-    for name in names:
-        if names.count(name) > 1:
-            raise MeasurementError(f"{path}: device {name} appears {names.count(name)} times")
-    return Subcircuit(path, ports, tuple(devices), wiring, sources)
+    devices = tuple(Device(device.name, device.model, device.nodes) for device in extracted.devices)
+    return Subcircuit(Path(path), extracted.ports, devices, len(extracted.resistors) + len(extracted.capacitors),
+                      extracted.sources)
 
 
 def read_instance(path, cell=CELL):
@@ -155,7 +76,11 @@ def read_instance(path, cell=CELL):
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")
     found = []
-    for _, line in logical_lines("\n".join(path.read_text(errors="replace").splitlines()[1:]), path):
+    try:
+        lines = logical_lines("\n".join(path.read_text(errors="replace").splitlines()[1:]), path)
+    except ExtractionError as error:
+        raise MeasurementError(str(error)) from None
+    for _, line in lines:
         words = positional(line.split())
         if len(words) > 1 and words[0][0].upper() == "X" and words[-1].lower() == cell:
             found.append((words[0].lower(), tuple(word.lower() for word in words[1:-1])))

@@ -323,13 +323,11 @@ def build_arrays(folder, device, lengths):
         triode = read_block(folder / f"triode{position}.raw", device, lengths, np.array(VDS_TRIODE), values)
         saturation = read_block(folder / f"sat{position}.raw", device, lengths, np.array(VDS[2:]), values)
         blocks.append({key: np.concatenate([triode[key], saturation[key]], axis=1) for key in triode})
-    raw = {key: np.stack([block[key] for block in blocks], axis=1) for key in blocks[1 if len(blocks) > 1 else 0]}
+    raw = {key: np.stack([block[key] for block in blocks], axis=1) for key in ("id",) + device.biased_values}
     at_zero = blocks[0]
 
     # Overlap capacitances of each finger, held over the biases of VSB = 0
-    for name in device.zero_vsb_values:
-        if name not in OVERLAP_VALUES:
-            continue
+    for name in (value for value in device.zero_vsb_values if value in OVERLAP_VALUES):
         values = at_zero[name].reshape(len(lengths), -1)
         spread = values.max(axis=1) - values.min(axis=1)
         if np.any(spread > 1e-6 * np.abs(values).max(axis=1) + 1e-24):

@@ -95,14 +95,20 @@ def load_table(path):
     return Table(path, arrays, record)
 
 
-def plane_indices(axis, value, name, path):
-    """The two points of an axis around a value, as a slice."""
-    axis = np.asarray(axis, dtype=np.float64)
+def on_axis(axis, name, value, path):
+    """The value, held to the axis' ends where it lies within the tolerance outside them."""
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
         raise TableError(f"{path}: {name} = {value!r} is not a number")
     if value < axis[0] - TOLERANCE or value > axis[-1] + TOLERANCE:
         raise TableError(f"{path}: {name} = {value:g} {UNITS[name]} is outside the table's axis, "
                          f"{axis[0]:g} to {axis[-1]:g} {UNITS[name]}")
+    return min(max(float(value), axis[0]), axis[-1])
+
+
+def plane_indices(axis, value, name, path):
+    """The two points of an axis around a value, as a slice."""
+    axis = np.asarray(axis, dtype=np.float64)
+    value = on_axis(axis, name, value, path)
     upper = min(max(int(np.searchsorted(axis, value - TOLERANCE)), 1), len(axis) - 1)
     return slice(upper - 1, upper + 1)
 
@@ -139,19 +145,18 @@ def load_planes(path, figures, vds, vsb):
                 arrays[name] = np.array(cut, dtype=np.float64)
         except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"{path}: not a readable table ({error})") from None
-    record = dict(record, axes=dict(record["axes"], vsb=record["axes"]["vsb"][vsb_slice],
-                                    vds=record["axes"]["vds"][vds_slice]))
-    return Table(path, arrays, record, figures=tuple(figures))
+    axes = dict(record["axes"], vsb=record["axes"]["vsb"][vsb_slice], vds=record["axes"]["vds"][vds_slice])
+    return Table(path, arrays, record, figures=tuple(figures), axes=axes)
 
 
 class Table:
     """One device at one corner, with interpolated lookups."""
 
-    def __init__(self, path, stored, record, figures=None):
+    def __init__(self, path, stored, record, figures=None, axes=None):
         self.path = Path(path)
         self.record = record
         self.figures = figures
-        self.axes = {name: np.array(values, dtype=np.float64) for name, values in record["axes"].items()}
+        self.axes = {name: np.array(values, dtype=np.float64) for name, values in (axes or record["axes"]).items()}
         self.models_of_l = list(record["models_of_l"])
         self.finger_width = float(record["finger_width"])
         shape = tuple(len(self.axes[name]) for name in ("l",) + BIAS_AXES)
@@ -195,13 +200,7 @@ class Table:
         return f"{self.record['process']}, {temp:g} C"
 
     def check_axis(self, name, value):
-        axis = self.axes[name]
-        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-            raise TableError(f"{self.path}: {name} = {value!r} is not a number")
-        if value < axis[0] - TOLERANCE or value > axis[-1] + TOLERANCE:
-            raise TableError(f"{self.path}: {name} = {value:g} {UNITS[name]} is outside the table's axis, "
-                             f"{axis[0]:g} to {axis[-1]:g} {UNITS[name]}")
-        return min(max(float(value), axis[0]), axis[-1])
+        return on_axis(self.axes[name], name, value, self.path)
 
     def bracket(self, name, value):
         """Indices and weight of the upper point for one axis."""

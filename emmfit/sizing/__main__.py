@@ -28,13 +28,8 @@ def sizing_corners(chip):
 
 def load_tables(folder, request, corners, version):
     """The planes of the request's device around its VDS and VSB at every corner, by corner name."""
-    tables = {}
-    for name, corner in corners:
-        try:
-            tables[name] = checked_planes(folder, request.device, corner, FIGURES, request.vds, request.vsb, version)
-        except SweepError as error:
-            raise SizingError(str(error)) from None
-    return tables
+    return {name: checked_planes(folder, request.device, corner, FIGURES, request.vds, request.vsb, version)
+            for name, corner in corners}
 
 
 def output_problem(path, request, role):
@@ -75,15 +70,16 @@ def main(argv=None):
         return 1
 
     # Read the request, then remove the old outputs, so a failed run leaves none
+    failure = None
     try:
         cases = load_cases(request_path)
     except SizingError as error:
-        cases = error
+        failure = error
     for path in (out, compare):
         if path is not None and path.is_file():
             path.unlink()
-    if isinstance(cases, SizingError):
-        print(f"emmfit size: {cases}", file=sys.stderr)
+    if failure is not None:
+        print(f"emmfit size: {failure}", file=sys.stderr)
         return 1
 
     try:

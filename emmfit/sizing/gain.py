@@ -271,13 +271,16 @@ def too_slow(request, tables, corners, error):
     """The error of a failed length search, naming the corner whose fastest point lies furthest below the target."""
     if not isinstance(error, SlowError):
         return error
-    points = {corner: fastest_point(tables[corner], request) for corner in corners}
+    try:
+        points = {corner: fastest_point(tables[corner], request) for corner in corners}
+    except TableError as lookup:
+        return SizingError(f"{request.name}: {lookup}")
     limiting = min(corners, key=lambda corner: points[corner][0])
     if points[limiting][0] >= request.ft_needed:
         return error
     listed = ", ".join(f"{corner} {ft:.4g} Hz at L = {length:g} um" for corner, (ft, length) in points.items())
     return SlowError(f"{where(request, limiting)}: no length reaches an fT of {request.ft_needed:.4g} Hz; "
-                       f"the fastest points are {listed}")
+                     f"the fastest points are {listed}")
 
 
 LIMIT_NAMES = {"axis_start": "the shortest length of the table", "axis_end": "the longest length of the table",
@@ -343,10 +346,7 @@ def size(request, tables, corners, design_corner):
         try:
             solution = best_length(design_table, request, target, design_corner)
         except SizingError as error:
-            try:
-                named = too_slow(request, tables, corners, error)
-            except TableError as lookup:
-                raise SizingError(f"{where(request, design_corner)}: {lookup}") from None
+            named = too_slow(request, tables, corners, error)
             if named is not error or raises == 0:
                 raise named from None
             raise SizingError(f"{error}, after {raises} raises of the fT target to hold {request.ft:.4g} Hz "
@@ -368,7 +368,7 @@ def size(request, tables, corners, design_corner):
             target *= request.ft_needed / slowest.ft * RAISE_OVERSHOOT
             if raises == MAX_RAISES:
                 error = SlowError(f"{where(request, slowest.corner)}: fT reaches only {slowest.ft:.4g} Hz against "
-                                    f"{request.ft_needed:.4g} Hz after {MAX_RAISES} raises of the target")
+                                  f"{request.ft_needed:.4g} Hz after {MAX_RAISES} raises of the target")
                 raise too_slow(request, tables, corners, error) from None
             continue
 

@@ -61,7 +61,8 @@ class Bootstrap:
         return max(vin, vdd - threshold)
 
     def keeper_capacitance(self, vdd):
-        """Capacitance that n charges in track: its wiring to every net but g and q, and the drain of M8."""
+        """Capacitance that n charges in track: its wiring to every net but g and q, the drain of M8 and the
+        source overlap of M7."""
         wiring = sum(farads for other, farads in self.wiring.get("n", {}).items() if other not in BOOSTED)
         drain = self.discharge.scale * self.nfet.lookup("cdd", self.discharge.length, 0.0, vdd / 2, 0.0)
         overlap = self.keeper.scale * self.nfet.lookup("cgs", self.keeper.length, 0.0, 0.0, 0.0)
@@ -113,10 +114,9 @@ def net_voltage(net, phase, vdd, vin):
 
 
 def linear(name, source, farads, hold_plate, hold_other, track_other, plate=None):
-    """A capacitor from the boosted node (or n, with its own plate voltage) to a node of known voltages."""
-    if plate is None:
-        return Term(name, source, farads * (hold_plate - hold_other), lambda voltage: farads * (voltage - track_other))
-    return Term(name, source, farads * (hold_plate - hold_other), lambda voltage: farads * (plate - track_other))
+    """A capacitor from the boosted node, or from n at its own level, to a node of known voltages."""
+    return Term(name, source, farads * (hold_plate - hold_other),
+                lambda voltage: farads * ((voltage if plate is None else plate) - track_other))
 
 
 def boost_terms(circuit, vdd, vin, n_track):
@@ -125,7 +125,7 @@ def boost_terms(circuit, vdd, vin, n_track):
     nfet, pfet = circuit.nfet, circuit.pfet
     x_track = circuit.gate_of_connect(vdd, vin)
 
-    # Boost capacitor, its plate wiring to p counted with it
+    # Boost capacitor; the wiring from q to p, which acts with it, comes with the wiring below
     terms.append(linear("CB", "size file and kit", circuit.boost_capacitance, vdd, 0.0, vin))
 
     # Wiring of the three nets to every other net
@@ -248,11 +248,13 @@ def bootstrap(design, nfet, pfet, wiring, cap_level):
     """The bootstrap of the track-and-hold block from its size file, the corner's tables and the wiring."""
     if "CB" not in design.capacitors:
         raise SwitchError(f"{design.path}: no capacitor CB")
-    boost = design.capacitors["CB"]
-    for net in BOOSTED:
-        wiring.setdefault(net, {})
+    capacitor = design.capacitors["CB"]
+    extra = sorted(set(wiring) - set(BOOSTED))
+    if extra:
+        raise SwitchError(f"wiring of net {extra[0]!r} given, the boost counts only {', '.join(BOOSTED)}")
+    wiring = {net: dict(wiring.get(net, {})) for net in BOOSTED}
     return Bootstrap(
-        nfet, pfet, mim_capacitance(boost.width, boost.length, cap_level), wiring,
+        nfet, pfet, mim_capacitance(capacitor.width, capacitor.length, cap_level), wiring,
         (part(design, "MS", nfet, True), part(design, "MB1", nfet), part(design, "M3", nfet)),
         part(design, "M2", pfet), part(design, "M4", pfet), part(design, "M7", nfet), part(design, "M8", nfet),
         part(design, "M5", nfet))

@@ -7,10 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from emmfit.bench.stress import CAPACITORS, TERMINALS, TRANSISTORS, base, logical_lines, positional
-from emmfit.bench.waveform import MeasurementError
-
 CELL = "track_hold"
+TRANSISTORS = {f"sky130_fd_pr__{name}": polarity for name, polarity in (
+    ("nfet_01v8", 1), ("nfet_01v8_lvt", 1),
+    ("pfet_01v8", -1), ("pfet_01v8_lvt", -1), ("pfet_01v8_hvt", -1))}
+CAPACITORS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
+TERMINALS = ("drain", "gate", "source", "bulk")
+SOURCES = ("V", "I", "B", "E", "F", "G", "H")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0,
          "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
@@ -19,6 +22,30 @@ SIZES = ("w", "l")
 
 class ExtractionError(Exception):
     """An extracted netlist that can't be read, or a question it can't answer."""
+
+
+def base(net):
+    return net.split("__")[0].lower()
+
+
+def logical_lines(text, path):
+    """(line number, text) of each line with its + continuations joined, comments dropped."""
+    joined = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise ExtractionError(f"{path}:{number}: continuation with no line before it")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + stripped[1:])
+            continue
+        joined.append((number, stripped))
+    return joined
+
+
+def positional(words):
+    return [word for word in words if "=" not in word]
 
 
 @dataclass(frozen=True)
@@ -43,6 +70,7 @@ class Extracted:
     resistors: list
     capacitors: list
     devices: list
+    sources: int = 0
 
     def nodes(self):
         found = set(self.ports)
@@ -89,7 +117,8 @@ def read_device(words, where):
     else:
         raise ExtractionError(f"{where}: {name} is a {model}, not a kit transistor or MIM capacitor")
     if len(nodes) != wanted:
-        raise ExtractionError(f"{where}: {name} has {len(nodes)} nodes where a {model} has {wanted}")
+        raise ExtractionError(f"{where}: {name} has {len(nodes)} node{'s' if len(nodes) != 1 else ''} "
+                              f"where a {model} has {wanted}")
 
     # Read the parameters, which must give both sizes
     params = {}
@@ -108,10 +137,7 @@ def read_extracted(path, cell=CELL):
     path = Path(path)
     if not path.is_file():
         raise ExtractionError(f"{path}: file not found")
-    try:
-        lines = logical_lines(path.read_text(errors="replace"), path)
-    except MeasurementError as error:
-        raise ExtractionError(str(error)) from None
+    lines = logical_lines(path.read_text(errors="replace"), path)
 
     # Find the one definition of the cell
     starts = [(index, number) for index, (number, line) in enumerate(lines)
@@ -124,7 +150,7 @@ def read_extracted(path, cell=CELL):
     ports = tuple(port.lower() for port in positional(lines[start][1].split()[2:]))
 
     # Sort each line of the body by its element letter
-    resistors, capacitors, devices, names = [], [], [], {}
+    resistors, capacitors, devices, names, sources = [], [], [], {}, 0
     for number, line in lines[start + 1:]:
         words = line.split()
         where = f"{path}:{number}"
@@ -142,11 +168,13 @@ def read_extracted(path, cell=CELL):
             capacitors.append(read_wire(words, where, "capacitor"))
         elif letter == "X":
             devices.append(read_device(words, where))
+        elif letter in SOURCES:
+            sources += 1
         else:
             raise ExtractionError(f"{where}: {words[0]} is an element that the reader does not know")
     else:
         raise ExtractionError(f"{path}: .subckt {cell} has no .ends")
-    return Extracted(path, ports, resistors, capacitors, devices)
+    return Extracted(path, ports, resistors, capacitors, devices, sources)
 
 
 def known_net(extracted, net):
