@@ -18,7 +18,7 @@ TABLES := build/lut
 GAIN_CASES := chips/gain_cases.toml
 SIZING := build/sizing
 
-.PHONY: all tables tables-plot sizes design-sizes check netlist devices layout build signoff sfdr-long crossing png test clean
+.PHONY: all tables tables-plot sizes design-sizes block-sizes design-block check netlist devices layout build signoff sfdr-long crossing png test clean
 
 all: tables signoff
 
@@ -38,6 +38,20 @@ sizes: tables
 # Write the committed size file and comparison table again after a change of the cases or tables
 design-sizes: tables
 	$(PYTHON) -m emmfit.sizing $(GAIN_CASES) --tables $(TABLES) --out design/gain_cases.toml --compare doc/method_compare.rst
+
+# Switch terms of the block: its size file and sizing report, from the wiring of the last extraction
+block-sizes: tables
+	rm -rf $(SIZING)/$(CHIP)
+	$(PYTHON) -m emmfit.sizing $(CHIPFILE) --tables $(TABLES) --wiring design/$(CHIP)_wiring.toml \
+	  --out $(SIZING)/$(CHIP)/$(CHIP).toml --report $(SIZING)/$(CHIP)/$(CHIP)_sizing.md
+
+# Write the committed block sizes again from the wiring and the pedestal bench of the last sign-off
+design-block: tables
+	$(PYTHON) -m emmfit.sizing.track_hold wiring build/signoff/$(CHIP)/netlists/$(BLOCK).spice --out design/$(CHIP)_wiring.toml
+	$(PYTHON) -m emmfit.sizing.track_hold pedestal build/signoff/$(CHIP)/spec/pedestal --design $(DESIGN) \
+	  --out design/$(CHIP)_pedestal.toml
+	$(PYTHON) -m emmfit.sizing $(CHIPFILE) --tables $(TABLES) --wiring design/$(CHIP)_wiring.toml
+
 
 # Read the chip, size and limits files
 check:
@@ -72,16 +86,16 @@ layout: devices
 build: netlist layout
 
 # Sign-off of the extracted block
-signoff: build sizes
+signoff: build sizes block-sizes
 	signoff run signoff/$(CHIP).toml
 
 # SFDR from 512 held samples at every corner, for the datasheet; not run in CI
 sfdr-long: build
 	signoff sim signoff/$(CHIP).toml sfdr --at samples=512 --out build/sfdr_long
 
-# Stress, SFDR and settling at ff, 1.89 V, 125 C with high R and C; not run in CI
+# Stress, SFDR and settling at ff, 1.89 V, 125 C with high R and C alone, the configuration's fourth corner
 crossing: build
-	signoff sim signoff/$(CHIP)_crossings.toml stress sfdr settling --corner ff_hot_high_rc --out build/crossings
+	signoff sim signoff/$(CHIP).toml stress sfdr settling --corner ff_hot_high_rc --out build/crossings
 
 # Picture of the layout for the README
 png: layout

@@ -66,7 +66,7 @@ While designing, run one bench at one corner on the extracted netlist, for examp
 
     signoff sim signoff/track_hold_20m.toml sfdr --corner ss_cold_low
 
-``--schematic`` runs it on the schematic netlist instead. ``make crossing`` runs the stress, sfdr and settling benches at ff, 1.89 V and 125 C with high R and C, a crossing of the specification's ranges that no corner of the configuration covers. It is defined in ``signoff/track_hold_20m_crossings.toml`` and is not run in CI.
+``--schematic`` runs it on the schematic netlist instead. ``make crossing`` runs the stress, sfdr and settling benches at ff, 1.89 V and 125 C with high R and C alone. That crossing of the specification's ranges is the configuration's fourth corner, ``ff_hot_high_rc``, so ``signoff run`` and CI run every bench there as well.
 
 Results
 -------

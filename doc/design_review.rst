@@ -87,8 +87,8 @@ Cases of the second review
      - ``tests/test_sizing.py::test_hot_corner_in_weak_inversion_is_met_by_raising_the_current`` sizes 20 uS at 5 MHz on nfet_01v8. At tt it needs 14 fingers at gm/ID 22.3, and at ff_hot_high, where gm/ID is 17.4, the method gives 18 fingers and 20.9 uS. At the current of 14 fingers the largest gm/ID at ff_hot_high (18.9) gives at most 17.7 uS, whatever the width. In ``signoff run`` (commit b029ed4) the least simulated margins were 3.36 percent for gm and 3.22 percent for fT, both at ff_hot_high. ``python3 -m emmfit.review benches/review/gm_corners.sp`` holds one finger of 2 um at L = 0.5 um at 5.5 uA and VDS = 0.9 V. gm was 83.0 uS (gm/ID 15.1) at tt and 70.7 uS at ff_hot_high, 0.85 of the typical value. The largest gm/ID of the same device was 26.2 at tt and 19.8 at ff_hot_high, so a device sized at gm/ID 25 at tt reaches at most 0.79 of its gm at 125 C at the same ID, whatever its width.
    * - S3
      - The worst case for the terminal voltage is ff at 1.89 V with high C, which no corner of the configuration runs.
-     - ``make crossing`` runs the stress, SFDR and settling benches at ff, 1.89 V and 125 C with high R and C (``signoff/track_hold_20m_crossings.toml``). The other crossings are not run yet (``emmfit:crossings``).
-     - ``python3 -m emmfit.review benches/review/boost_spread.sp`` after full-scale steps gave a largest g less vout of 1.93 V at ff, 1.89 V, 125 C with low R and C, 2.05 V at the same corner with high R and C, and 2.01 V at tt. The first sizing therefore breaks the 1.95 V rating already at tt, ``make crossing`` on commit e709bee, on the extracted netlist, gave ``max_pair_v`` of 2.159 V (M2 gate to bulk), against 2.159 V at ff_hot_high with low R and C (M4 drain to bulk), SFDR of 58.10 dB, settling of 9.06 ns, 4.74 uA and ``max_forward_v`` of 0.674 V. ``track_hold_20m:spec:terminal_voltage*`` stays pending until the switch terms resize the block.
+     - ff at 1.89 V and 125 C with high R and C is a corner of the configuration (``ff_hot_high_rc``), so ``signoff run`` judges every row there, and the switch terms size the block at it. The predict bench knows it by ``ff_hot_high`` with the capacitor level of its header (``--alias``). The other crossings are not run yet (``emmfit:crossings``).
+     - ``python3 -m emmfit.review benches/review/boost_spread.sp`` after full-scale steps gave a largest g less vout of 1.93 V at ff, 1.89 V, 125 C with low R and C, 2.05 V at the same corner with high R and C, and 2.01 V at tt. The first sizing therefore breaks the 1.95 V rating already at tt, ``make crossing`` on commit e709bee, on the extracted netlist, gave ``max_pair_v`` of 2.159 V (M2 gate to bulk), against 2.159 V at ff_hot_high with low R and C (M4 drain to bulk), SFDR of 58.10 dB, settling of 9.06 ns, 4.74 uA and ``max_forward_v`` of 0.674 V. In the sign-off of the block that the switch terms sized (run 5 of the switch sizing), ``max_pair_v`` was 1.965 V at both ff corners (``track_hold_20m:spec:terminal_voltage*``).
 
 Findings of the review of the first layout
 ------------------------------------------
@@ -135,12 +135,12 @@ These came from the first runs of the SFDR, droop and stress benches on the extr
    * - B1
      - The droop row fails at every corner (8.74 to 9.62 mV against 0.5 mV). phi falls after the gate of MS has let go, so the charge of CC_FALL reaches vout 0.3 to 0.5 ns after the sampling instant, inside the window. The step coupled by the input move is only 0.34 to 0.43 mV, and the leakage a few microvolts.
      - serious
-     - Not built yet. The cancellation of the pedestal must land by the sampling instant, for example from a phase that moves with the gate's fall, and the switch terms must size it so. The window is kept as the specification defines it.
+     - Open. Three attempts were recorded on the extracted block: CC_FALL on clk (4.2 to 5.1 mV, with pedestals of 4.9 to 6.5 mV), no cancellation at all (3.0 to 3.8 mV, pedestal 5.8 mV) and the pair on the delayed phases phibd and phid of this design (3.41 to 5.52 mV). Without a cancellation, the rest of the hold edge that lands after the sampling instant (MS's gate overlap as g falls from vin to ground, and its drain junction as w returns to ground) is 0.2 mV for a hold at 0.3 V and 3.0 to 3.8 mV at 1.5 V, so no charge that does not grow with vin brings both holds under 0.5 mV (about 1.6 mV at best). The window is kept as the plan defines it, and the row stays on ``signoff/pending`` as out of reach with this topology.
      - The droop bench in ``signoff run`` of commit e709bee. A scratch run that started the window 2 ns later gave 0.38, 0.34 and 0.43 mV at tt, ss_cold_low and ff_hot_high, which shows the cause. ``track_hold_20m:spec:droop*`` is pending.
    * - B2
      - The source junction of M2 (vdd above its n-well q) is forward-biased by 0.34 V at the start of hold at ff_hot_high, against the kit's 0.1 V window for p-channel devices.
      - major
-     - Not built yet. q must not fall below vdd when M2 turns on at the hold edge (``emmfit:forward_bias``).
+     - Open, smaller. In the block that the switch terms sized, M2's source junction is forward-biased by 0.196 V at ff_hot_high and 0.164 V at ff_hot_high_rc, and is not among the five worst junctions at tt and ss_cold_low, still above the kit's 0.1 V window for p-channel devices (``emmfit:forward_bias``).
      - The stress bench's junction list in ``signoff run`` of commit e709bee: 0.258 V at tt, 0.229 V at ss_cold_low and 0.340 V at ff_hot_high.
 
 Review of the gain sizing and the tables
@@ -197,13 +197,108 @@ These came from the first on-resistance and boost terms, held against the extrac
    * - W2
      - The boost estimate is 114 mV high at ff_hot_high and vin = 1.5 V (1.473 against 1.358 V), because M2 returns charge from q to vdd while g lags q at the start of track, which an estimate of the end states leaves out. The on-resistance is then 7.9 percent low there.
      - major
-     - Not built yet. The start of track must be a term of its own, sized with M4 and the clock phasing (``emmfit:switch_terms``).
+     - M2 is now drawn at L = 0.2 um and the keeper holds n at vdd. In the block that the switch terms sized, the estimate is 0.09 to 0.21 V low instead, because the keeper charges g through M7 at the start of track (``emmfit:boost_with_keeper``).
      - The predict bench prints VB predicted and simulated at every level. ``doc/switch.rst`` gives the nine points.
    * - W3
      - M7 goes on conducting below its threshold in track, so n rises to 1.37 to 1.67 V, far above vdd less its threshold, and takes more charge from g at a higher vin.
      - minor
-     - The boost estimate integrates the table's current of M7 into n over the track phase.
+     - The keeper MK now holds n at vdd in track. The boost estimate hands n over to the keeper at vdd less M7's threshold, and integrates M7's current only where no keeper is drawn.
      - ``emmfit.sizing.switch.boost``, held against the simulated VB by the predict bench.
+
+Review of the switch sizing and its topology change
+---------------------------------------------------
+
+Before the switch terms sized the block, two reviews read only the specification and the plan together with the proposed change. The first covered the keeper MK, M7 as four nfet_01v8_lvt fingers, M1 on the delayed phase phibd, the take-back device MT, M5 and M6 at 0.5 um, a larger CB and the re-phased cancellation pair. The second covered M5B and a move of M6's gate to phid. The rows below give each finding with what was done, and the runs named in them are ``signoff run signoff/track_hold_20m.toml`` of this change (run 4 of the switch sizing) unless another is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 30 34
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - Moving CC_FALL to clk lands its charge while MS still conducts, so part of it returns to the source, by an amount that depends on the corner and the input.
+     - major
+     - Not taken. A scratch run with CC_FALL on clk gave pedestals of 4.9 to 6.5 mV. The pair now sits on two delayed phases, phibd (CC_RISE) and phid (CC_FALL, from a fourth inverter), which both move after the gate of MS has let go, so the whole net charge lands on the held value.
+     - The pedestal bench at four corners and the locked pedestal row with 20 mismatch samples at tt.
+   * - V2
+     - A capacitor on clk loads the block's input.
+     - minor
+     - Not taken (V1).
+     - None needed.
+   * - V3
+     - The delay inverter of phibd overshoots its rail when lightly loaded.
+     - major
+     - Its devices are 0.5 um (nfet) and 0.75 um (pfet) at minimum length. The stress bench judges them with every other device.
+     - The stress bench. phi, which drives MCN3, reached 1.94 V at ff_hot_high in the run of this change.
+   * - V4
+     - The keeper's and MT's widths were swapped against the plan's probe.
+     - major
+     - MK is one 0.5 um finger and MT two 0.5 um fingers.
+     - ``design/track_hold_20m.toml``.
+   * - V5
+     - The keeper's VGS in track and VDS in hold leave 20 mV or less under the rating.
+     - major
+     - None beyond the edges. The stress bench judges MK's six pairs.
+     - The stress bench. MK was not among the five worst pairs at any corner.
+   * - V6
+     - M7 as lvt leaks g into n, which the keeper holds at vdd, and its drain junction loads g.
+     - minor
+     - The boost term counts M7's gate, drain and source charges from the lvt table.
+     - The predict bench (``ron_error_pct``) and the SFDR bench.
+   * - V7
+     - A larger CB raises VB and the stress at ff with high R and C.
+     - major
+     - CB is sized by the switch terms with VB held 0.1 V under the rating at all four corners, ff with high R and C among them.
+     - ``doc/track_hold_20m_sizing.md`` and the stress bench at ff_hot_high_rc.
+   * - V8
+     - The node table of the plan still says n sits at vdd less the threshold of M7 in track, and x at the lower of vin and vdd less the threshold of M5.
+     - minor
+     - The plan is not the project's to edit. ``doc/switch.rst`` gives the levels of this block (n at vdd, x at vin).
+     - None needed.
+   * - X1
+     - With M6 on phid, M6 feeds p through M5 for two stages after M1 lets go, which lifts q.
+     - major
+     - M6 stays on phi. The move was tried as the third attempt on the terminal voltage (1.9715 V at ff_hot_high_rc, with x less phid at the hold edge and phi at 1.952 V as the new worst pairs) and reverted.
+     - A ``signoff run`` of the variant, recorded in ``signoff/pending``.
+   * - X2
+     - M5B's drain x to its bulk w is a new pair, which phi's kick on x and phib's pull on w add to at the start of track.
+     - major
+     - Open. It is the worst pair at ff_hot_high in this change.
+     - The stress bench, ``track_hold_20m:spec:terminal_voltage``.
+   * - X3
+     - M5B's gate takes charge from the boosted node.
+     - minor
+     - The boost term counts it (``gate of M5B``).
+     - ``tests/test_switch.py`` and the predict bench log, which lists every share of the charge.
+   * - H1
+     - The settling term took M4's 0.5 um finger for a table finger of 2 um, so its delay came out four times short, and one finger of MS passed where two were needed at the smallest CB.
+     - major
+     - Every resistance of a device is scaled from the table's finger to the device's width (``device_resistance``). The search now takes the fewest MS fingers and then the smallest CB that meet both estimates together.
+     - ``tests/test_track_hold_sizing.py::test_turn_on_delay_by_hand``, which failed before the fix.
+   * - H2
+     - A limits file whose spec is not a list of tables crashed the sizing with a traceback.
+     - minor
+     - ``read_limits`` checks the form of every row.
+     - ``tests/test_track_hold_sizing.py::test_garbled_spec_fails_in_one_line``, which failed before the fix.
+   * - H3
+     - A report that can't be written left a new size file behind.
+     - minor
+     - The size file is removed again when the report fails.
+     - ``tests/test_track_hold_sizing.py::test_report_that_cannot_be_written_leaves_no_size_file``, which failed before the fix.
+   * - H4
+     - A configuration whose corner is a number, or whose corner has vdd = true, crashed the sizing or took 1.0 V.
+     - minor
+     - The configuration's corners are read by the same reader as the chip file's, and each error names the file and the corner.
+     - ``tests/test_track_hold_sizing.py::test_garbled_configuration_fails_in_one_line``, whose two cases failed before the fix.
+   * - H5
+     - The sizing refused to write onto a pedestal view named on the command line but not onto the default one it reads, and overwrote the measured view.
+     - minor
+     - Every input, the default views and configuration among them, is refused as an output.
+     - ``tests/test_track_hold_sizing.py::test_size_onto_the_default_pedestal_view_writes_nothing``, which failed before the fix.
 
 Review of the sizing's inputs and worst-corner picks
 ----------------------------------------------------
@@ -316,5 +411,5 @@ Review of the third turn's plan changes
      - ``tests/test_tables_second_calculation.py`` compares ron with the slope of a DC sweep at the terminals. The on-resistance term uses it, and the predict bench holds it against the block (W1). The other switch terms are pending (``emmfit:switch_terms``).
    * - T5
      - A keeper that holds n at vdd puts the full vdd on M8 in track and on the keeper in hold, and makes M7's drain junction a ground-referenced load on g.
-     - Not built yet. The keeper belongs to the topology change of the switch sizing, and its consequences are carried by ``emmfit:switch_terms``.
-     - None yet. The stress bench judges every device that the layout holds, so a keeper will be judged once drawn.
+     - The keeper MK is drawn (one pfet finger of 0.5 um), M7 is four nfet_01v8_lvt fingers, and the boost term counts M7's drain junction with every other charge on g (rows V4 to V6).
+     - The stress bench judges MK and M8 with every other device. Neither was among the five worst pairs at any corner in the sign-off of the committed block.

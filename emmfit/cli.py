@@ -10,7 +10,7 @@ COMMANDS = {
     "check": (design.main, "read a size file, and a chip file with --chip"),
     "lut": (lut.main, "sweep the lookup tables of the chip's corners"),
     "netlist": (netlist.main, "size the schematic and netlist it with xschem"),
-    "size": (sizing.main, "size the gain stages of a request file"),
+    "size": (sizing.main, "size the gain stages of a request file, or the track-and-hold of a chip file"),
 }
 
 

@@ -12,7 +12,7 @@ proc is_size {value} {
 # Generator parameters of each model that this flow draws
 proc device_parameters {name model width length fingers} {
     switch -exact -- $model {
-        sky130_fd_pr__nfet_01v8 - sky130_fd_pr__pfet_01v8 {
+        sky130_fd_pr__nfet_01v8 - sky130_fd_pr__nfet_01v8_lvt - sky130_fd_pr__pfet_01v8 {
             # Draw one gate contact a finger and metal 1 on the bottom side of the guard ring.
             # The generator still puts contacts at both ends of short multi-finger gates.
             return [dict create w $width l $length nf $fingers m 1 guard 1 \
@@ -23,7 +23,8 @@ proc device_parameters {name model width length fingers} {
         }
         default {
             fail "$name: no generator for model '$model'; the models are\
-                sky130_fd_pr__nfet_01v8, sky130_fd_pr__pfet_01v8 and sky130_fd_pr__cap_mim_m3_1"
+                sky130_fd_pr__nfet_01v8, sky130_fd_pr__nfet_01v8_lvt, sky130_fd_pr__pfet_01v8\
+                and sky130_fd_pr__cap_mim_m3_1"
         }
     }
 }

@@ -28,98 +28,123 @@ TRANSISTORS = {
     "MS": ("vout", "g", "vin", "w"),
     "MB1": ("w", "g", "vin", "w"),
     "MB2": ("w", "phib", "vss", "vss"),
-    "M1": ("p", "phib", "vss", "vss"),
+    "M1": ("p", "phibd", "vss", "vss"),
     "M2": ("q", "g", "vdd", "q"),
     "M3": ("p", "g", "vin", "w"),
     "M4": ("g", "x", "q", "q"),
     "M5": ("x", "phi", "p", "vss"),
+    "M5B": ("x", "g", "p", "w"),
     "M6": ("x", "phi", "vdd", "vdd"),
     "M7": ("g", "vdd", "n", "n"),
     "M8": ("n", "phib", "vss", "vss"),
+    "MK": ("n", "phib", "vdd", "vdd"),
+    "MT": ("n", "phi", "n", "vss"),
     "MCN1": ("phib", "clk", "vss", "vss"),
     "MCP1": ("phib", "clk", "vdd", "vdd"),
     "MCN2": ("phi", "phib", "vss", "vss"),
     "MCP2": ("phi", "phib", "vdd", "vdd"),
+    "MCN3": ("phibd", "phi", "vss", "vss"),
+    "MCP3": ("phibd", "phi", "vdd", "vdd"),
+    "MCN4": ("phid", "phibd", "vss", "vss"),
+    "MCP4": ("phid", "phibd", "vdd", "vdd"),
 }
 
 # Capacitors: top plate (c0), bottom plate (c1)
 CAPACITORS = {
     "CH": ("vout", "vss"),
     "CB": ("q", "p"),
-    "CC_RISE": ("vout", "phib"),
-    "CC_FALL": ("vout", "phi"),
+    "CC_RISE": ("vout", "phibd"),
+    "CC_FALL": ("vout", "phid"),
 }
 
-# Models by place: a device in an n-well is a pfet, any other transistor an nfet
+# Models by place: a device in an n-well is a pfet, one of the low-threshold list an lvt nfet, any other transistor an nfet
 NFET = "sky130_fd_pr__nfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+LOW_THRESHOLD = ["M7"]
 
 # Placement: device, centre x and y in um, orientation, source side
 # The source side puts the source strip on the left (L) or right (R) after orientation.
 PLACEMENT = [
-    ("M7", 13.5, 5.3, "R0", "L"),
-    ("M3", 18.0, 5.3, "R0", "R"),
-    ("MB1", 20.4, 5.3, "R0", "L"),
-    ("MS", 22.8, 5.3, "R0", "L"),
-    ("MCP1", 7.5, 2.0, "R0", "L"),
-    ("MCP2", 7.5, 5.2, "R0", "L"),
-    ("M6", 7.6, 9.0, "R0", "L"),
-    ("MCN1", 3.8, 2.0, "R0", "L"),
-    ("MCN2", 3.8, 5.2, "R0", "L"),
-    ("M8", 11.5, 12.9, "R0", "L"),
-    ("MB2", 14.0, 12.9, "R0", "L"),
-    ("M1", 16.5, 12.9, "R0", "L"),
-    ("M5", 19.0, 12.9, "R0", "L"),
-    ("M2", 22.0, 15.9, "R180", "L"),
-    ("M4", 24.45, 15.9, "R180", "L"),
+    ("M7", 10.6, 5.5, "R0", "L"),
+    ("M5B", 15.6, 6.25, "R0", "R"),
+    ("M3", 18.0, 5.5, "R0", "R"),
+    ("MB1", 20.4, 5.5, "R0", "L"),
+    ("MS", 22.8, 5.5, "R0", "L"),
+    ("M8", 10.4, 13.3, "R0", "L"),
+    ("MT", 7.9, 13.9, "R0", "L"),
+    ("MB2", 12.9, 13.3, "R0", "L"),
+    ("M1", 15.4, 13.3, "R0", "L"),
+    ("M5", 17.9, 14.05, "R0", "L"),
+    ("M2", 22.0, 16.0, "R180", "L"),
+    ("M4", 24.45, 16.0, "R180", "L"),
+    ("MCP1", 2.0, 17.6, "R0", "L"),
+    ("MCP2", 5.05, 17.6, "R0", "L"),
+    ("MCP3", 7.85, 17.6, "R0", "L"),
+    ("MCP4", 10.4, 17.6, "R0", "L"),
+    ("MK", 12.95, 17.6, "R0", "L"),
+    ("M6", 15.5, 17.6, "R0", "L"),
+    ("MCN1", 2.0, 21.0, "R0", "L"),
+    ("MCN2", 5.05, 21.0, "R0", "L"),
+    ("MCN3", 7.85, 21.0, "R0", "L"),
+    ("MCN4", 10.4, 21.0, "R0", "L"),
 ]
 
 # Capacitors: name, corner of the metal 3 plate in um, which corner (lower or upper left), orientation
 CAP_PLACEMENT = [
     ("CH", 0.0, 0.0, "lower", "M90"),
-    ("CB", 25.26, 13.7, "lower", "M90"),
-    ("CC_RISE", 25.26, 10.25, "upper", "R0"),
-    ("CC_FALL", 30.3, 10.25, "upper", "R0"),
+    ("CB", 27.4, 9.74, "lower", "R270"),
+    ("CC_RISE", 27.4, 8.2, "upper", "R0"),
+    ("CC_FALL", 32.46, 8.2, "upper", "R0"),
 ]
 
 # Bottom plate contacts: via2 nearest to this point in um
 BOTTOM_CONTACTS = {
     "CH": (0.9, 11.0),
-    "CB": (25.8, 14.5),
-    "CC_RISE": (28.7, 7.5),
-    "CC_FALL": (33.7, 8.5),
+    "CB": (27.8, 10.1),
+    "CC_RISE": (30.8, 6.5),
+    "CC_FALL": (35.9, 7.0),
 }
 
 # Top plate stacks: net, island centre in um, capacitors tied to it
 TOP_STACKS = [
-    ("vout", 26.2, 4.4, ["CH", "CC_RISE", "CC_FALL"]),
-    ("q", 26.2, 12.0, ["CB"]),
+    ("vout", 25.76, 3.0, ["CH", "CC_RISE", "CC_FALL"]),
+    ("q", 25.76, 15.5, ["CB"]),
 ]
 
 # Deep n-well: isolated p-wells by net, with the devices inside each
 ISOLATED_WELLS = [
-    ("w", ["M3", "MB1", "MS"]),
+    ("w", ["M5B", "M3", "MB1", "MS"]),
     ("n", ["M7"]),
 ]
 
 # Shared n-wells: net, devices, and whether the well joins the deep n-well ring
 NWELLS = [
     ("q", ["M2", "M4"], False),
-    ("vdd", ["MCP1", "MCP2", "M6"], True),
+    ("vdd", ["MCP1", "MCP2", "MCP3", "MCP4", "MK", "M6"], False),
 ]
 
 # Ports: name, pad centre in um
 PORTS = [
     ("vin", 19.2, 0.4),
-    ("clk", 0.4, 3.6),
-    ("vdd", 0.4, 9.6),
-    ("vss", 0.4, 13.0),
+    ("clk", 0.4, 19.3),
+    ("vdd", 0.4, 15.6),
+    ("vss", 0.4, 12.0),
 ]
 
 # Routing order; vout is routed first and kept clear of vin
-NET_ORDER = ["vout", "vin", "g", "q", "p", "w", "n", "x", "phi", "phib", "clk", "vdd", "vss"]
+NET_ORDER = ["vout", "vin", "g", "q", "p", "w", "n", "x", "phi", "phib", "phibd", "phid", "clk", "vdd", "vss"]
+
+# Nets routed for the least length, with no preferred direction on either metal, and kept a track clear of the rest
+SHORTEST = ["g", "q"]
 KEEP_APART = {("vin", "vout"): 6}
+KEEP_APART.update({(net, other): 2 for net in SHORTEST
+                   for other in NET_ORDER[NET_ORDER.index(net) + 1:] if other not in SHORTEST})
+
+# Gate contacts above the strips drawn longer upward, in um
+# M7 alternates its contacts between the ends of its fingers, and the top and bottom rows are too far apart for the routing grid.
+GATE_EXTENSIONS = {"M7": 0.5}
 
 # Well rules
 HOLE_MARGIN = 0.5
@@ -320,12 +345,14 @@ class Grid:
 
     def penalty(self, layer, i, j, net, apart):
         # Charge nodes near a net that this one must stay away from
+        # The shortest nets pay little to cross another terminal on metal 2, which keeps its other nodes.
         price = 0
+        crossing = 2 if net in SHORTEST and layer == "m2" else 30
         for other, hard in self.reserved.get((layer, i, j), {}).items():
             if other != net:
                 if hard:
                     return None
-                price += 30
+                price += crossing
         for other, radius in apart:
             for plane in self.LAYERS:
                 occupied = self.occupied[plane]
@@ -383,7 +410,7 @@ def find_path(grid, net, sources, targets, apart):
         dy = max(box[2] - j, 0, j - box[3])
         return dx + dy
 
-    step = {"m1": (1, 2), "m2": (2, 1)}
+    step = {"m1": (1, 1), "m2": (1, 1)} if net in SHORTEST else {"m1": (1, 2), "m2": (2, 1)}
     queue = []
     cost = {}
     parent = {}
@@ -510,13 +537,16 @@ def place_transistors(lay, grid_origin):
     for name, x, y, code, source_side in PLACEMENT:
         cell = lay.load(name)
         strips, gates, bulk = transistor_terminals(lay, cell)
+        gates, extensions = extend_gates(name, strips, gates)
         base = orientation(code)
         left_first = base.trans(strips[0]).center().x < base.trans(strips[-1]).center().x
         if (source_side == "L") != left_first and len(strips) % 2 == 0:
             base = db.Trans(db.Trans.M90) * base
-        offset = snap_device(strips, gates, bulk, base, um(x), um(y), grid_origin)
+        offset = snap_device(name, strips, gates, bulk, base, um(x), um(y), grid_origin)
         trans = db.Trans(db.Vector(offset[0], offset[1])) * base
         lay.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        for box in extensions:
+            lay.add("m1", trans.trans(box))
         drain, gate, source, bulk_net = TRANSISTORS[name]
         terminals = []
         for index, strip in enumerate(strips):
@@ -530,7 +560,22 @@ def place_transistors(lay, grid_origin):
     return placed
 
 
-def snap_device(strips, gates, bulk, rotation, x, y, origin):
+def extend_gates(name, strips, gates):
+    # Stretch the gate contacts that lie above the strips, and return the added metal 1
+    length = um(GATE_EXTENSIONS.get(name, 0))
+    if not length:
+        return gates, []
+    top = max(strip.top for strip in strips)
+    stretched, extensions = [], []
+    for box in gates:
+        if box.bottom > top:
+            extensions.append(db.Box(box.left, box.top - 10, box.right, box.top + length))
+            box = db.Box(box.left, box.bottom, box.right, box.top + length)
+        stretched.append(box)
+    return stretched, extensions
+
+
+def snap_device(name, strips, gates, bulk, rotation, x, y, origin):
     # Pick the offset from the grid that gives every terminal the most open nodes
     boxes = [rotation.trans(b) for b in strips + gates + bulk]
     groups = [[rotation.trans(b)] for b in strips + gates] + [[rotation.trans(b) for b in bulk]]
@@ -558,7 +603,7 @@ def snap_device(strips, gates, bulk, rotation, x, y, origin):
                 best = (score, ox, oy)
     (least, _), ox, oy = best
     if least == 0:
-        sys.exit("track_hold.py: a terminal has no grid node at any offset")
+        sys.exit(f"track_hold.py: {name}: a terminal has no grid node at any offset")
     return base_x - ox, base_y - oy
 
 
@@ -787,6 +832,8 @@ def expected_model(name):
         return MIM
     if any(name in devices for _, devices, _ in NWELLS):
         return PFET
+    if name in LOW_THRESHOLD:
+        return NFET_LVT
     return NFET
 
 

@@ -375,3 +375,43 @@ def test_switch_part_with_a_netlist_without_the_switch_fails(signoff, capsys):
     err = capsys.readouterr().err
     print(err)
     assert "predict: error:" in err and "track_hold.spice" in err
+
+
+# Corners of the configuration that the size files know by another name
+def test_alias_names_the_chip_corner():
+    aliases = ["ff_hot_high_rc=ff_hot_high", "tt_low=tt"]
+    assert predict.aliased(aliases, "ff_hot_high_rc") == "ff_hot_high"
+    assert predict.aliased(aliases, "tt_low") == "tt"
+    assert predict.aliased(list(reversed(aliases)), "ff_hot_high_rc") == "ff_hot_high"
+    assert predict.aliased(aliases, "ss_cold_low") == "ss_cold_low"
+
+
+@pytest.mark.parametrize("alias", ["ff_hot_high_rc", "=ff_hot_high", "ff_hot_high_rc=", "a=b=c"])
+def test_garbled_alias_fails(alias):
+    with pytest.raises(predict.MeasurementError, match="is not CORNER=CHIP_CORNER"):
+        predict.aliased([alias], "tt")
+
+
+@pytest.mark.parametrize("levels, found", [(["high"], "high"), (["low"], "low"), (["nom", "nom"], "nom")])
+def test_capacitor_level_is_read_from_the_header(tmp_path, levels, found):
+    header = tmp_path / "header.spice"
+    header.write_text("".join(f".include /kit/parameters_cap_{level}.spice\n" for level in levels))
+    assert predict.header_level(header, "cap") == found
+
+
+@pytest.mark.parametrize("levels", [[], ["high", "low"]])
+def test_header_without_one_capacitor_level_fails(tmp_path, levels):
+    header = tmp_path / "header.spice"
+    header.write_text("".join(f".include /kit/parameters_cap_{level}.spice\n" for level in levels))
+    with pytest.raises(predict.MeasurementError, match=f"{len(set(levels))} cap levels included, not one"):
+        predict.header_level(header, "cap")
+
+
+@pytest.mark.parametrize("process, temperature", [("ss", "125"), ("ff", "27"), ("ff", "hot")])
+def test_alias_to_a_corner_of_another_process_or_temperature_fails(monkeypatch, tmp_path, process, temperature):
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    monkeypatch.setenv("SIGNOFF_TEMP", temperature)
+    args = type("Args", (), {"chip": str(Path(__file__).resolve().parents[1] / "chips" / "track_hold_20m.toml")})()
+    settings = {"SIGNOFF_CORNER": "ff_hot_high_rc", "CHIP_CORNER": "ff_hot_high"}
+    with pytest.raises(MeasurementError, match="is not ff_hot_high"):
+        predict.switch_lines(args, settings, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)

@@ -106,8 +106,7 @@ def test_block_without_one_switch_fails(tmp_path):
 def test_prediction_is_the_switch_at_its_boost_plus_the_wires(tables):  # noqa: F811
     design = load_design(REPOSITORY / "design" / "track_hold_20m.toml")
     corner = CHIP.corners[0]
-    levels = ron.predict(design, CHIP, corner, read_extracted(CASES / "ron_block.spice"),
-                         tables["nfet_01v8"], tables["pfet_01v8"])
+    levels = ron.predict(design, CHIP, corner, read_extracted(CASES / "ron_block.spice"), tables)
     assert [entry.name for entry in levels] == list(ron.LEVELS)
     for entry in levels:
         print(f"{entry.name}: VB {entry.boost:.4f} V, n {entry.keeper:.3f} V, Ron {entry.predicted:.1f} ohm")
@@ -124,5 +123,4 @@ def test_switch_of_another_finger_width_fails(tables):  # noqa: F811
     switch = replace(design.transistors["MS"], finger_width=1.0)
     design = replace(design, transistors={**design.transistors, "MS": switch})
     with pytest.raises(MeasurementError, match="MS fingers of 1 um"):
-        ron.predict(design, CHIP, CHIP.corners[0], read_extracted(CASES / "ron_block.spice"),
-                    tables["nfet_01v8"], tables["pfet_01v8"])
+        ron.predict(design, CHIP, CHIP.corners[0], read_extracted(CASES / "ron_block.spice"), tables)

@@ -172,10 +172,11 @@ def bootstrap_by_hand(netlist, vdd):
         perimeter = 2 * (width + 0.29)
         return area * diffusion + sidewall * (perimeter - width) + edge * width
 
-    # On n-channel gates on g, M4's channel on q, M2's overlap to vdd, M7's drain and M2's source junctions
-    parasitic = sum(gate(name, n_cox, n_overlap) for name in ("XMS", "XMB1", "XM3"))
+    # On n-channel gates on g, M4's channel on q, M2's overlap to vdd, M7's drains and M2's source junctions
+    parasitic = sum(gate(name, n_cox, n_overlap) for name in ("XMS", "XMB1", "XM3", "XM5B"))
     parasitic += gate("XM4", p_cox, p_overlap) + p_overlap * size["XM2"][0]
-    parasitic += junction("XM7", 1.35e-15, 3.67e-17, 2.38e-16) + junction("XM2", 0.741e-15, 9.89e-17, 2.39e-16)
+    parasitic += sum(junction(name, 1.35e-15, 3.67e-17, 2.38e-16) for name in size if name.startswith("XM7["))
+    parasitic += junction("XM2", 0.741e-15, 9.89e-17, 2.39e-16)
     parasitic += junction("XM4", 0.741e-15, 9.89e-17, 2.39e-16)
     width, length = size["XCB"]
     boost = 2e-15 * (width + 0.15) * (length + 0.15)

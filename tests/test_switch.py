@@ -15,7 +15,7 @@ REPOSITORY = Path(__file__).resolve().parents[1]
 
 @pytest.fixture(scope="module")
 def tables():
-    return {name: table(name, Corner("tt", 27)) for name in ("nfet_01v8", "pfet_01v8")}
+    return {name: table(name, Corner("tt", 27)) for name in ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")}
 
 
 # On-resistance
@@ -94,4 +94,4 @@ def test_charge_that_no_track_voltage_holds_fails(tables):
 def test_wiring_of_a_net_outside_the_boost_fails(tables):
     design = load_design(REPOSITORY / "design" / "track_hold_20m.toml")
     with pytest.raises(SwitchError, match="wiring of net 'p' given"):
-        switch.bootstrap(design, tables["nfet_01v8"], tables["pfet_01v8"], {"p": {"vss": 1e-15}}, "nom")
+        switch.bootstrap(design, tables, {"p": {"vss": 1e-15}}, "nom")

@@ -11,11 +11,11 @@ T {Bootstrap} -840 -340 0 0 0.4 0.4 {}
 T {Switch} 60 -340 0 0 0.4 0.4 {}
 T {Hold capacitor} 460 -340 0 0 0.4 0.4 {}
 T {w: isolated p-well of MS, MB1, M3
-n: isolated p-well of M7
+n: isolated p-well of M7 (nfet_01v8_lvt)
 q: n-well of M2 and M4} -840 100 0 0 0.25 0.25 {}
 T {CC_RISE and CC_FALL cancel the
-pedestal: phib rises and phi falls
-at the hold edge} 460 60 0 0 0.25 0.25 {}
+pedestal: phibd rises and phid falls
+after the gate of MS has let go} 460 60 0 0 0.25 0.25 {}
 C {ipin.sym} -1240 -440 0 0 {name=p1 lab=vin}
 C {opin.sym} -1120 -440 0 0 {name=p2 lab=vout}
 C {ipin.sym} -1240 -400 0 0 {name=p3 lab=clk}
@@ -125,7 +125,7 @@ N -760 -50 -540 -50 {lab=p}
 N -540 -50 -540 -30 {lab=p}
 N -760 30 -760 50 {lab=vss}
 N -800 -200 -820 -200 {lab=g}
-N -800 0 -820 0 {lab=phib}
+N -800 0 -820 0 {lab=phibd}
 N -580 0 -600 0 {lab=g}
 N -540 30 -540 50 {lab=vin}
 N -380 -250 -380 -230 {lab=vdd}
@@ -152,7 +152,7 @@ C {lab_pin.sym} -760 -200 0 1 {name=l21 sig_type=std_logic lab=q}
 C {lab_pin.sym} -820 -200 0 0 {name=l22 sig_type=std_logic lab=g}
 C {lab_pin.sym} -760 -150 0 0 {name=l23 sig_type=std_logic lab=q}
 C {lab_pin.sym} -760 -50 0 0 {name=l24 sig_type=std_logic lab=p}
-C {lab_pin.sym} -820 0 0 0 {name=l25 sig_type=std_logic lab=phib}
+C {lab_pin.sym} -820 0 0 0 {name=l25 sig_type=std_logic lab=phibd}
 C {lab_pin.sym} -760 0 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -760 50 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -600 0 0 0 {name=l28 sig_type=std_logic lab=g}
@@ -175,7 +175,7 @@ C {lab_pin.sym} -180 0 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 50 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -780 -200 0 0 {name=M2
 W=2
-L=0.15
+L=0.2
 nf=1
 mult=1
 ad=0.58
@@ -192,8 +192,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} -760 -100 0 0 {name=CB
 model=cap_mim_m3_1
-W=8.5
-L=8.5
+W=10.5
+L=10.5
 MF=1
 spiceprefix=X
 }
@@ -232,16 +232,16 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} -400 -200 0 0 {name=M6
-W=2
+W=0.5
 L=0.15
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.07
-nrs=0.07
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.28
+nrs=0.28
 sa=0
 sb=0
 sd=0
@@ -249,16 +249,16 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -400 -100 0 0 {name=M5
-W=2
+W=0.5
 L=0.15
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.07
-nrs=0.07
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.28
+nrs=0.28
 sa=0
 sb=0
 sd=0
@@ -282,7 +282,7 @@ sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -200 -100 0 0 {name=M7
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 -100 0 0 {name=M7[3:0]
 W=2
 L=0.15
 nf=1
@@ -296,7 +296,7 @@ nrs=0.07
 sa=0
 sb=0
 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=M8
@@ -395,23 +395,23 @@ N 600 -120 600 -90 {lab=vout}
 N 600 -120 740 -120 {lab=vout}
 N 740 -120 740 -90 {lab=vout}
 N 460 -30 460 -10 {lab=vss}
-N 600 -30 600 -10 {lab=phib}
-N 740 -30 740 -10 {lab=phi}
+N 600 -30 600 -10 {lab=phibd}
+N 740 -30 740 -10 {lab=phid}
 C {lab_pin.sym} 460 -220 0 1 {name=l60 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 460 -10 0 1 {name=l61 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 -10 0 1 {name=l62 sig_type=std_logic lab=phib}
-C {lab_pin.sym} 740 -10 0 1 {name=l63 sig_type=std_logic lab=phi}
+C {lab_pin.sym} 600 -10 0 1 {name=l62 sig_type=std_logic lab=phibd}
+C {lab_pin.sym} 740 -10 0 1 {name=l63 sig_type=std_logic lab=phid}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -60 0 0 {name=CH
 model=cap_mim_m3_1
-W=22.2
-L=22.2
+W=22.3
+L=22.3
 MF=1
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -60 0 0 {name=CC_RISE
 model=cap_mim_m3_1
 W=2
-L=2.9
+L=2.65
 MF=1
 spiceprefix=X
 }
@@ -422,3 +422,152 @@ L=2
 MF=1
 spiceprefix=X
 }
+T {Delayed phases for M1 and the cancellation pair} -1300 160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1240 260 0 0 {name=MCP3
+W=0.75
+L=0.15
+nf=1
+mult=1
+ad=0.2175
+pd=2.08
+as=0.2175
+ps=2.08
+nrd=0.186667
+nrs=0.186667
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1220 230 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1260 260 0 0 {name=l66 sig_type=std_logic lab=phi}
+C {lab_pin.sym} -1220 290 0 1 {name=l67 sig_type=std_logic lab=phibd}
+C {lab_pin.sym} -1220 260 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -1240 380 0 0 {name=MCN3
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.28
+nrs=0.28
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1220 350 0 1 {name=l69 sig_type=std_logic lab=phibd}
+C {lab_pin.sym} -1260 380 0 0 {name=l70 sig_type=std_logic lab=phi}
+C {lab_pin.sym} -1220 410 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1220 380 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -1060 260 0 0 {name=MCP4
+W=0.75
+L=0.15
+nf=1
+mult=1
+ad=0.2175
+pd=2.08
+as=0.2175
+ps=2.08
+nrd=0.186667
+nrs=0.186667
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1040 230 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1080 260 0 0 {name=l74 sig_type=std_logic lab=phibd}
+C {lab_pin.sym} -1040 290 0 1 {name=l75 sig_type=std_logic lab=phid}
+C {lab_pin.sym} -1040 260 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -1060 380 0 0 {name=MCN4
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.28
+nrs=0.28
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -1040 350 0 1 {name=l77 sig_type=std_logic lab=phid}
+C {lab_pin.sym} -1080 380 0 0 {name=l78 sig_type=std_logic lab=phibd}
+C {lab_pin.sym} -1040 410 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1040 380 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {Keeper, take-back and x follower} -840 160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -780 260 0 0 {name=MK
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.28
+nrs=0.28
+sa=0
+sb=0
+sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -760 230 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -800 260 0 0 {name=l82 sig_type=std_logic lab=phib}
+C {lab_pin.sym} -760 290 0 1 {name=l83 sig_type=std_logic lab=n}
+C {lab_pin.sym} -760 260 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -560 260 0 0 {name=MT[1:0]
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.28
+nrs=0.28
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -540 230 0 1 {name=l85 sig_type=std_logic lab=n}
+C {lab_pin.sym} -580 260 0 0 {name=l86 sig_type=std_logic lab=phi}
+C {lab_pin.sym} -540 290 0 1 {name=l87 sig_type=std_logic lab=n}
+C {lab_pin.sym} -540 260 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -340 260 0 0 {name=M5B
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.28
+nrs=0.28
+sa=0
+sb=0
+sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -320 230 0 1 {name=l89 sig_type=std_logic lab=x}
+C {lab_pin.sym} -360 260 0 0 {name=l90 sig_type=std_logic lab=g}
+C {lab_pin.sym} -320 290 0 1 {name=l91 sig_type=std_logic lab=p}
+C {lab_pin.sym} -320 260 0 1 {name=l92 sig_type=std_logic lab=w}

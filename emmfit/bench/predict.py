@@ -6,7 +6,7 @@ import os
 import re
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, replace, field
 from pathlib import Path
 
 from emmfit.bench import ron
@@ -366,10 +366,14 @@ def main(argv=None):
     parser.add_argument("--chip", default="chips/track_hold_20m.toml", help="chip file, for the clock, input and corners")
     parser.add_argument("--tables", default=os.environ.get("EMMFIT_LUT", str(REPOSITORY / "build" / "lut")),
                         help="table folder (default $EMMFIT_LUT or build/lut)")
+    parser.add_argument("--alias", action="append", default=[], metavar="CORNER=CHIP_CORNER",
+                        help="a corner of the configuration that the size files know by a chip corner of the same "
+                             "process, temperature and supply, with its own capacitor level")
     args = parser.parse_args(argv)
     try:
         settings = environment()
-        devices = read_prediction(args.file, settings["SIGNOFF_CORNER"])
+        settings["CHIP_CORNER"] = aliased(args.alias, settings["SIGNOFF_CORNER"])
+        devices = read_prediction(args.file, settings["CHIP_CORNER"])
         header = input_file(settings["SIGNOFF_HEADER"], "SIGNOFF_HEADER")
         netlist = input_file(settings["SIGNOFF_NETLIST"], "SIGNOFF_NETLIST")
         if not re.search(r"^\s*\.subckt\s", netlist.read_text(errors="replace"), re.MULTILINE | re.IGNORECASE):
@@ -397,16 +401,45 @@ def main(argv=None):
     return 0
 
 
+def aliased(aliases, name):
+    """The chip corner that stands for a corner of the configuration."""
+    for entry in aliases:
+        if entry.count("=") != 1 or not all(entry.split("=")):
+            raise MeasurementError(f"--alias {entry!r} is not CORNER=CHIP_CORNER")
+        corner, chip_corner = entry.split("=")
+        if corner == name:
+            return chip_corner
+    return name
+
+
+def header_level(header, kind):
+    """The res or cap level that the corner's header includes."""
+    found = set(re.findall(rf"parameters_{kind}_(\w+)\.spice", Path(header).read_text(errors="replace")))
+    if len(found) != 1:
+        raise MeasurementError(f"{header}: {len(found)} {kind} levels included, not one")
+    return found.pop()
+
+
 def switch_lines(args, settings, header, netlist, folder):
     """The on-resistance of MS in the extracted block against Emmfit's at each input level."""
     chip = load_chip(args.chip)
-    corner = next((entry for entry in chip.corners if entry.name == settings["SIGNOFF_CORNER"]), None)
+    corner = next((entry for entry in chip.corners if entry.name == settings["CHIP_CORNER"]), None)
     if corner is None:
-        raise MeasurementError(f"{args.chip}: no corner {settings['SIGNOFF_CORNER']} (SIGNOFF_CORNER)")
+        raise MeasurementError(f"{args.chip}: no corner {settings['CHIP_CORNER']} (SIGNOFF_CORNER "
+                               f"{settings['SIGNOFF_CORNER']})")
+    if settings["CHIP_CORNER"] != settings["SIGNOFF_CORNER"]:
+        process, temperature = os.environ.get("SIGNOFF_PROCESS", ""), os.environ.get("SIGNOFF_TEMP", "")
+        try:
+            same = process == corner.process and float(temperature) == corner.temp
+        except ValueError:
+            same = False
+        if not same:
+            raise MeasurementError(f"corner {settings['SIGNOFF_CORNER']} ({process}, {temperature} C) is not "
+                                   f"{corner.name} ({corner.process}, {corner.temp:g} C) of {args.chip}")
+        corner = replace(corner, cap=header_level(header, "cap"), res=header_level(header, "res"))
     tables = {name: checked_table(args.tables, name, Corner(corner.process, corner.temp))
-              for name in ("nfet_01v8", "pfet_01v8")}
-    levels = ron.predict(load_design(args.block), chip, corner, read_extracted(netlist),
-                         tables["nfet_01v8"], tables["pfet_01v8"])
+              for name in ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")}
+    levels = ron.predict(load_design(args.block), chip, corner, read_extracted(netlist), tables)
     title = f"MS of {args.block} at {corner.name}, {ron.TEST_CURRENT * 1e6:g} uA into vout at the end of track"
     return [title] + ron.report(ron.simulate(levels, header, netlist, chip, corner.vdd, folder))
 

@@ -98,8 +98,9 @@ def switch_wiring(extracted):
                     + effective_resistance(extracted, "vout", device.terminal("drain")))
 
 
-def predict(design, chip, corner, extracted, nfet, pfet):
+def predict(design, chip, corner, extracted, tables):
     """Emmfit's on-resistance of MS port to port at each input level at the end of track."""
+    nfet = tables["nfet_01v8"]
     switch = design.transistors.get("MS")
     if switch is None:
         raise MeasurementError(f"{design.path}: no device MS")
@@ -107,7 +108,7 @@ def predict(design, chip, corner, extracted, nfet, pfet):
         raise MeasurementError(f"{design.path}: MS fingers of {switch.finger_width:g} um, the tables' are "
                                f"{nfet.finger_width:g} um")
     _, wiring = switch_wiring(extracted)
-    circuit = bootstrap(design, nfet, pfet, {net: coupling(extracted, net) for net in ("g", "q", "n")}, corner.cap)
+    circuit = bootstrap(design, tables, {net: coupling(extracted, net) for net in ("g", "q", "n")}, corner.cap)
     hold, _, _, end = timing(chip)
     levels = []
     for name, vin in input_levels(chip).items():

@@ -11,7 +11,8 @@ from emmfit.lut.sweep import Corner, SweepError, all_corners, ngspice_version
 from emmfit.lut.table import TableError
 from emmfit.sizing.cases import load_cases
 from emmfit.sizing.gain import SizingError, size, size_by_habit
-from emmfit.sizing.report import comparison_text, design_text, margins, summary
+from emmfit.sizing import track_hold
+from emmfit.sizing.report import comparison_text, design_text, margins, summary, write_all
 
 REPOSITORY = Path(__file__).resolve().parents[2]
 
@@ -46,7 +47,19 @@ def output_problem(path, request, role):
     return None
 
 
+def is_chip_file(path):
+    """A chip file names its hold capacitor; a request file of gain cases does not."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        return False
+    return any(line.strip() == "[hold]" for line in text.splitlines())
+
+
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if argv and not argv[0].startswith("-") and is_chip_file(argv[0]):
+        return track_hold.main(argv)
     parser = argparse.ArgumentParser(prog="emmfit size", description="Size gain stages with fT as the design variable.")
     parser.add_argument("cases", help="request file, such as chips/gain_cases.toml")
     parser.add_argument("--out", help="size file to write (default design/ and the request file's name)")
@@ -120,17 +133,7 @@ def main(argv=None):
     writes = [(out, design_text(cases, sized, command))]
     if compare is not None:
         writes.append((compare, comparison_text(cases, pairs, command + " --compare")))
-    for index, (path, text) in enumerate(writes):
-        try:
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
-        except OSError as error:
-            print(f"emmfit size: can't write {path} ({error.strerror or error})", file=sys.stderr)
-            for written, _ in writes[:index]:
-                written.unlink()
-            return 1
-        print(f"wrote {path}")
-    return 0
+    return write_all(writes)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Size files and tables of sized gain stages."""
 
 import json
+import sys
 
 from emmfit.sizing.gain import LIMIT_NAMES, worst_gm_corner
 
@@ -126,3 +127,18 @@ def comparison_text(cases, pairs, command):
                 f"     - {slowest.ft / 1e6:.4g} MHz at {slowest.corner} ({ft_margin})",
             ]
     return "\n".join(line.rstrip() for line in lines) + "\n"
+
+
+def write_all(writes):
+    """Write each (path, text); when one fails, remove those already written and return 1."""
+    for index, (path, text) in enumerate(writes):
+        try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+        except OSError as error:
+            print(f"emmfit size: can't write {path} ({error.strerror or error})", file=sys.stderr)
+            for written, _ in writes[:index]:
+                written.unlink()
+            return 1
+        print(f"wrote {path}")
+    return 0

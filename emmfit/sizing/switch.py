@@ -21,6 +21,8 @@ HOLD_TRACK = {
     "x": ("vdd", "vin"),
     "phi": ("zero", "vdd"),
     "phib": ("vdd", "zero"),
+    "phibd": ("vdd", "zero"),
+    "phid": ("zero", "vdd"),
     "clk": ("zero", "vdd"),
 }
 BOOSTED = ("g", "q", "n")
@@ -34,11 +36,12 @@ class SwitchError(Exception):
 
 @dataclass(frozen=True)
 class Part:
-    """A transistor of the bootstrap as a multiple of one table finger."""
+    """A transistor of the bootstrap as a multiple of one finger of its table."""
     name: str
     length: float
     scale: float
     drain_at_input: bool = False
+    table: object = None
 
 
 @dataclass(frozen=True)
@@ -54,9 +57,18 @@ class Bootstrap:
     keeper: Part
     discharge: Part
     pull: Part
+    follower: Part = None
+    holder: Part = None
+    take_back: Part = None
+
+    def table_of(self, device, default):
+        return default if device.table is None else device.table
 
     def gate_of_connect(self, vdd, vin):
-        """Level of x in track: M5 pulls it from vdd down to p, which it reaches only while it stays on."""
+        """Level of x in track: M5 pulls it from vdd down to p, which it reaches only while it stays on, and M5B,
+        gated by g, keeps it at p over the whole range."""
+        if self.follower is not None:
+            return vin
         threshold = self.nfet.lookup("vth", self.pull.length, 0.5, 0.05, min(vin, 1.8))
         return max(vin, vdd - threshold)
 
@@ -65,7 +77,7 @@ class Bootstrap:
         source overlap of M7."""
         wiring = sum(farads for other, farads in self.wiring.get("n", {}).items() if other not in BOOSTED)
         drain = self.discharge.scale * self.nfet.lookup("cdd", self.discharge.length, 0.0, vdd / 2, 0.0)
-        overlap = self.keeper.scale * self.nfet.lookup("cgs", self.keeper.length, 0.0, 0.0, 0.0)
+        overlap = self.keeper.scale * self.table_of(self.keeper, self.nfet).lookup("cgs", self.keeper.length, 0.0, 0.0, 0.0)
         return wiring + drain + overlap
 
 
@@ -146,12 +158,24 @@ def boost_terms(circuit, vdd, vin, n_track):
 
     # Gates on g: MS, MB1 and M3 have their source at vin in both phases, MS its drain too
     for device in circuit.gated:
-        source, drain = overlaps(nfet, device)
-        hold = (device.scale * nfet.lookup("qg", device.length, 0.0, 0.0, 0.0) - source * vin
+        table = circuit.table_of(device, nfet)
+        source, drain = overlaps(table, device)
+        hold = (device.scale * table.lookup("qg", device.length, 0.0, 0.0, 0.0) - source * vin
                 - (drain * vin if device.drain_at_input else 0.0))
         terms.append(Term(f"gate of {device.name}", "table qg, cgs and cgd", hold,
-                          lambda voltage, device=device, both=source + drain:
-                          device.scale * nfet.lookup("qg", device.length, min(max(voltage - vin, 0.0), 2.0), 0.0, 0.0)
+                          lambda voltage, device=device, table=table, both=source + drain:
+                          device.scale * table.lookup("qg", device.length, min(max(voltage - vin, 0.0), 2.0), 0.0, 0.0)
+                          + both * (voltage - vin)))
+
+    # M5B: gate on g, its source on p and drain on x, both at ground and vdd in hold and at vin in track
+    follower = circuit.follower
+    if follower is not None:
+        table = circuit.table_of(follower, nfet)
+        source, drain = overlaps(table, follower)
+        terms.append(Term(f"gate of {follower.name}", "table qg, cgs and cgd",
+                          follower.scale * table.lookup("qg", follower.length, 0.0, 0.0, 0.0) - drain * vdd,
+                          lambda voltage, table=table, both=source + drain:
+                          follower.scale * table.lookup("qg", follower.length, min(max(voltage - vin, 0.0), 2.0), 0.0, 0.0)
                           + both * (voltage - vin)))
 
     # M2: every terminal but its source on vdd belongs to the nets, so they hold minus its source charge;
@@ -172,12 +196,22 @@ def boost_terms(circuit, vdd, vin, n_track):
 
     # M7: all but its gate on vdd belongs to the nets; M8: only its drain n does, half its inversion charge in hold
     m7, m8 = circuit.keeper, circuit.discharge
-    source7, drain7 = overlaps(nfet, m7)
+    table7 = circuit.table_of(m7, nfet)
+    source7, drain7 = overlaps(table7, m7)
     terms.append(Term("M7 less its gate", "table qg, cgs and cgd",
-                      -m7.scale * nfet.lookup("qg", m7.length, vdd, 0.0, 0.0) - (source7 + drain7) * vdd,
-                      lambda voltage: -m7.scale * nfet.lookup("qg", m7.length, vdd - n_track,
-                                                              min(max(voltage - n_track, 0.0), 2.0), 0.0)
+                      -m7.scale * table7.lookup("qg", m7.length, vdd, 0.0, 0.0) - (source7 + drain7) * vdd,
+                      lambda voltage: -m7.scale * table7.lookup("qg", m7.length, vdd - n_track,
+                                                                min(max(voltage - n_track, 0.0), 2.0), 0.0)
                       + drain7 * (voltage - vdd) + source7 * (n_track - vdd)))
+
+    # MK and MT: their overlaps from n to phib and phi, up to the level at which M7 hands n to MK
+    for device, gate, table in ((circuit.holder, "phib", pfet), (circuit.take_back, "phi", nfet)):
+        if device is None:
+            continue
+        source, drain = overlaps(circuit.table_of(device, table), device)
+        both = drain + (source if device is circuit.take_back else 0.0)
+        terms.append(linear(f"overlap of {device.name}", "table cgs and cgd", both, 0.0,
+                            net_voltage(gate, "hold", vdd, vin), net_voltage(gate, "track", vdd, vin), n_track))
     inversion8 = nfet.lookup("qg", m8.length, vdd, 0.0, 0.0) - nfet.lookup("qg", m8.length, 0.0, 0.0, 0.0)
     _, drain8 = overlaps(nfet, m8)
     junction8 = m8.scale * nfet.lookup("cdd", m8.length, 0.0, max(n_track, 0.05), 0.0)
@@ -220,12 +254,19 @@ def boost(circuit, vdd, vin, track_time):
     held = sum(term.hold for term in terms)
     slope = (sum(term.at(start + 1e-3) for term in terms) - held) / 1e-3
     m7, m8 = circuit.keeper, circuit.discharge
+    table7 = circuit.table_of(m7, circuit.nfet)
+
+    # With MK holding n at vdd, M7 charges n from g only up to its threshold below vdd
+    if circuit.holder is not None:
+        handover = vdd - table7.lookup("vth", m7.length, 0.5, 0.05, 0.0)
+        voltage, terms = boosted_voltage(circuit, vdd, vin, handover)
+        return voltage, vdd, terms
     capacitance = circuit.keeper_capacitance(vdd)
     level, lost, elapsed, step = 0.0, 0.0, 0.0, KEEPER_FIRST_STEP
     while elapsed < track_time:
         step = min(step, track_time - elapsed)
         gate = start + (top - start) * level / vdd - lost / slope
-        charging = m7.scale * circuit.nfet.lookup("id", m7.length, min(max(vdd - level, 0.0), 2.0),
+        charging = m7.scale * table7.lookup("id", m7.length, min(max(vdd - level, 0.0), 2.0),
                                                   min(max(gate - level, 0.0), 2.0), 0.0)
         leaking = m8.scale * circuit.nfet.lookup("id", m8.length, 0.0, min(max(level, 0.0), 2.0), 0.0)
         level = min(max(level + (charging - leaking) * step / capacitance, 0.0), gate)
@@ -236,16 +277,23 @@ def boost(circuit, vdd, vin, track_time):
     return voltage, level, terms
 
 
-def part(design, name, table, drain_at_input=False):
-    """A transistor of the size file as a multiple of the table's finger."""
+def part(design, name, tables, drain_at_input=False):
+    """A transistor of the size file as a multiple of the finger of its model's table."""
     if name not in design.transistors:
         raise SwitchError(f"{design.path}: no device {name}")
     device = design.transistors[name]
-    return Part(name, device.length, device.fingers * device.finger_width / table.finger_width, drain_at_input)
+    if device.model not in tables:
+        raise SwitchError(f"{design.path}: {name} is {device.model}, and no table of it was given")
+    table = tables[device.model]
+    return Part(name, device.length, device.fingers * device.finger_width / table.finger_width, drain_at_input, table)
 
 
-def bootstrap(design, nfet, pfet, wiring, cap_level):
-    """The bootstrap of the track-and-hold block from its size file, the corner's tables and the wiring."""
+def optional_part(design, name, tables):
+    return part(design, name, tables) if name in design.transistors else None
+
+
+def bootstrap(design, tables, wiring, cap_level):
+    """The bootstrap of the track-and-hold block from its size file, the corner's tables by model and the wiring."""
     if "CB" not in design.capacitors:
         raise SwitchError(f"{design.path}: no capacitor CB")
     capacitor = design.capacitors["CB"]
@@ -253,8 +301,12 @@ def bootstrap(design, nfet, pfet, wiring, cap_level):
     if extra:
         raise SwitchError(f"wiring of net {extra[0]!r} given, the boost counts only {', '.join(BOOSTED)}")
     wiring = {net: dict(wiring.get(net, {})) for net in BOOSTED}
+    for model in ("nfet_01v8", "pfet_01v8"):
+        if model not in tables:
+            raise SwitchError(f"no table of {model} given")
     return Bootstrap(
-        nfet, pfet, mim_capacitance(capacitor.width, capacitor.length, cap_level), wiring,
-        (part(design, "MS", nfet, True), part(design, "MB1", nfet), part(design, "M3", nfet)),
-        part(design, "M2", pfet), part(design, "M4", pfet), part(design, "M7", nfet), part(design, "M8", nfet),
-        part(design, "M5", nfet))
+        tables["nfet_01v8"], tables["pfet_01v8"], mim_capacitance(capacitor.width, capacitor.length, cap_level), wiring,
+        (part(design, "MS", tables, True), part(design, "MB1", tables), part(design, "M3", tables)),
+        part(design, "M2", tables), part(design, "M4", tables), part(design, "M7", tables), part(design, "M8", tables),
+        part(design, "M5", tables), optional_part(design, "M5B", tables), optional_part(design, "MK", tables),
+        optional_part(design, "MT", tables))
