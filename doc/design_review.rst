@@ -289,6 +289,11 @@ Before the switch terms sized the block, two reviews read only the specification
      - minor
      - The size file is removed again when the report fails.
      - ``tests/test_track_hold_sizing.py::test_report_that_cannot_be_written_leaves_no_size_file``, which failed before the fix.
+   * - H6
+     - The level of x in track took the higher of vin and vdd less M5's threshold where the plan's node table, and M5's conduction, give the lower. It only mattered for a block without M5B.
+     - minor
+     - ``gate_of_connect`` takes the lower. The committed block has M5B, which keeps x at vin.
+     - ``tests/test_switch.py::test_follower_puts_x_at_the_input``, which failed before the fix.
    * - H4
      - A configuration whose corner is a number, or whose corner has vdd = true, crashed the sizing or took 1.0 V.
      - minor

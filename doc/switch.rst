@@ -1,129 +1,136 @@
 Switch terms
 ============
 
-Emmfit sizes a switch by its on-resistance against its channel charge, each at the corner and input level where it is worst. Two terms are built so far: the on-resistance of a switch from the tables, and the boosted VGS of the sampling switch MS from the charge that the boost capacitor carries from hold into track. Together with the wire resistance of the extracted block, they give the on-resistance of MS that the predict bench holds against ngspice (the specification's row ron_prediction). The pedestal, tracking-distortion, settling and sampling-instant terms, the two bounds on the boost at ff, and the sizing of the block from these terms are not built yet (``emmfit:switch_terms`` in ``signoff/pending``).
+Emmfit sizes the bootstrapped switch of the track-and-hold by on-resistance against channel charge, each at the corner and input level where it is worst, and writes ``design/track_hold_20m.toml`` and the sizing report ``doc/track_hold_20m_sizing.md`` with one command::
 
-On-resistance
--------------
+    python3 -m emmfit size chips/track_hold_20m.toml
 
-The on-resistance of a switch of N fingers is 1 / (N gds) at VDS = 0 from the table of its corner, at its VGS and VSB (``emmfit.sizing.switch.on_resistance``). The tables take gds to the terminals through the kit's series resistances, so the figure includes them. The table's own ron, 5 mV over the terminal current at VDS = 5 mV, lies 0 to 1 percent above it, the bend of the I-V over 5 mV (``tests/test_switch.py``). MS has its bulk on the well w, which follows vin in track, so it is taken at VSB = 0.
+It reads the chip file, the specification's limits, the tables of nfet_01v8, pfet_01v8 and nfet_01v8_lvt at every corner of the sign-off configuration (the specification's three and ff at 1.89 V and 125 C with high R and C), and two small views of the last sign-off that are committed beside the size file. ``design/track_hold_20m_wiring.toml`` holds the wire capacitance from g, q, n, vout and phib to every other net of the extracted netlist, and ``design/track_hold_20m_pedestal.toml`` the hold steps of the pedestal bench at each corner and level. ``make design-block`` writes both views from ``build/signoff`` and then the size file, and ``make block-sizes`` sizes into ``build/sizing``, which sign-off holds against the committed files.
 
-Boosted VGS
------------
+The block
+---------
 
-In hold, M1 holds p at ground and M2 charges q, the top plate of CB, to vdd, while M7 and M8 hold g and n at ground. In track, M3 lifts p to vin, M4 joins q to g and M7 joins g to n until n nears vdd less its threshold. No current flows to the nets g, q and n from outside them, so their charge in track equals their charge in hold. ``emmfit.sizing.switch.boosted_voltage`` writes the charge of every element on these nets in both phases and finds the track voltage of g that balances them, by bisection.
+The switch is the bootstrapped switch of the plan with these changes. Two reviewers who had only the specification and the plan read them (``doc/design_review.rst``, rows V1 to X3), the second after M5B was drawn.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 40 35
+   :widths: 14 40 46
 
-   * - Element
-     - In hold
-     - In track
-   * - CB
-     - vdd across it, from the kit's MIM density and width bias at the corner's capacitor level
-     - V less vin
-   * - Wire capacitors of g, q and n to other nets, from the extracted netlist
-     - against each net's hold voltage
-     - against its track voltage (vin for vout, w and p, the level of M5 for x, vdd for phi)
-   * - Gates of MS, MB1 and M3
-     - qg at VGS = 0 less their overlap times vin
-     - qg at VGS = V less vin, and the overlap
-   * - M2, all but its source
-     - half its inversion charge and its overlap, lost to the source
-     - its overlap to vdd
-   * - M4, all but its gate x
-     - minus its gate charge at VDS = vdd
-     - minus its gate charge at VSG = V less x, and the overlaps
-   * - M7, all but its gate, and the drain of M8
-     - minus M7's gate charge at VGS = vdd; half M8's inversion charge
-     - at the level of n; M8's drain capacitance at that level
+   * - Device
+     - Connections
+     - Role
+   * - MK
+     - pfet, drain n, gate phib, source and bulk vdd
+     - holds n at vdd in track, so n no longer creeps up through M7 and takes charge from g
+   * - M7
+     - four nfet_01v8_lvt fingers in the p-well n
+     - lets g follow n down at the hold edge
+   * - MT
+     - two nfet fingers, drain and source on n, gate phi
+     - takes back the charge that M8 leaves on n
+   * - M5B
+     - nfet in the p-well w, drain x, gate g, source p
+     - keeps x at p over the whole input range, so M4's gate to source stays at VB
+   * - MCN3, MCP3
+     - inverter from phi to phibd
+     - M1 releases p only after x has discharged
+   * - MCN4, MCP4
+     - inverter from phibd to phid
+     - the falling phase of CC_FALL
+   * - CC_RISE, CC_FALL
+     - vout to phibd and to phid
+     - both phases move after the gate of MS has let go, so the whole net charge of the pair lands on the held value
 
-The table's qg leaves out the overlap charge, which each term adds from cgs and cgd at zero bias. The level of n at a given time into track comes from the table's current of M7 charging n's capacitance, which is its wiring, the drain of M8 and M7's overlap, less the leakage of M8 (``emmfit.sizing.switch.boost``). n reaches 1.37 to 1.41 V at tt and 1.61 to 1.67 V at ff_hot_high by the end of a 25 ns track phase, far above vdd less the threshold of M7, because M7 goes on conducting below its threshold and its own bulk is n. With only the capacitors, the balance is exact, which ``tests/test_switch.py`` holds against a hand calculation.
+In track n sits at vdd and x at vin. M2 is drawn at L = 0.2 um.
 
-The wiring of the extraction takes over 0.1 V of the boost. Its largest parts are 7.8 fF from q to p, which acts with CB, and 4.1 fF from q and 1.7 fF from g to vss.
+The terms
+---------
+
+Each term is evaluated at every corner and at vin of 0.3, 0.9 and 1.5 V, and the report gives the worst with its corner, level and margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Term
+     - Estimate
+   * - Boosted VGS
+     - the charge balance of g and q from hold to track (``emmfit.sizing.switch``), with CB from the kit's MIM density and width bias at the corner's capacitor level, the wiring of the view, the gate charges of MS, MB1, M3 and M5B from qg, the overlaps of M2, M4, M7, MK and MT, and n handed over by M7 to the keeper at vdd less M7's threshold
+   * - On-resistance
+     - 1 / gds at VDS = 0 and VSB = 0 at the boosted VGS, scaled from the table's 2 um finger to the device
+   * - SFDR
+     - the second harmonic omega CH dRon / 4 at 31/64 of the sample rate, with dRon the spread of the on-resistance over the three levels
+   * - Settling
+     - ln(1000) (Rs + Ron) (CH + Cout), plus the turn-on delay of M4 charging the gate node after the two clock inverters
+   * - Pedestal
+     - half the channel charge of MS, its overlap over the gate's fall from vin + VB, its drain junction while w returns to ground, and the wiring of vout to every net that moves at the hold edge, against the net charge of the pair; the wiring to clk and phib is left out, because those move while MS still conducts
+   * - Fall of the gate
+     - M8 pulling n from vdd to where M7 conducts, then g falling from vin + VB to vin through M7 and M8 in series
+   * - Sampling instant
+     - the rest of the clock's edge and phib's rise through one time constant, before the fall of the gate; its spread over the input is held to the spread whose second harmonic omega t / 4 meets the SFDR target
+   * - Bound on VB
+     - 0.1 V under the 1.95 V rating at every corner
+
+The sizing takes the fewest fingers of MS and then the smallest CB, on a 0.5 um grid, whose SFDR estimate reaches 65 dB (the 60 dB row plus 5 dB, 3 dB of which the row keeps and 2 dB for the estimate's own error) and whose settling estimate keeps half of the 20 ns row, at every corner, with VB under its bound. CC_FALL is the generator's least capacitor of 2 x 2 um, and CC_RISE is as long as centres the pedestal. The estimates alone would centre it at 2.5 um, but they lie 0.7 to 1.7 mV above the bench (below), so once a pedestal bench of the layout exists the sizing centres its measured steps instead, moved by the change of the pair's charge at each corner. M8 takes the fewest fingers whose fall of the gate stays within 150 ps. The other devices keep the sizes of the rule table in the report.
+
+The views come from the sign-off of the sizing before, so a change of size moves the wiring that the next sizing reads. The committed views are from the sign-off of the block with CB of 11 um, and the sizing from them chose 10.5 um.
+
+Estimates against the benches
+-----------------------------
+
+``tests/test_track_hold_estimates.py`` holds each estimate of the committed block against the benches of its sign-off (``tests/cases/track_hold_20m_benches.toml``, written from the logs of ``signoff run`` of commit b05b6d0). The boost is taken at the end of track by the predict bench, the pedestal by the pedestal bench at each level, SFDR by the 64-sample SFDR bench, settling by the settling bench, and the sampling instant by the droop bench (the time from the clock's falling edge to the gate's passing below vin and vout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold_low
+     - ff_hot_high
+     - ff_hot_high_rc
+   * - VB at 0.3 V, estimated / simulated, V
+     - 1.530 / 1.686
+     - 1.421 / 1.529
+     - 1.538 / 1.748
+     - 1.608 / 1.775
+   * - VB at 1.5 V, estimated / simulated, V
+     - 1.467 / 1.599
+     - 1.367 / 1.458
+     - 1.463 / 1.603
+     - 1.548 / 1.655
+   * - Pedestal at 0.3, 0.9, 1.5 V, estimated, mV
+     - 2.78, 1.32, -0.08
+     - 2.85, 1.50, 0.22
+     - 2.17, 0.48, -1.16
+     - 3.04, 1.69, 0.40
+   * - Pedestal at 0.3, 0.9, 1.5 V, bench, mV
+     - 1.43, -0.32, -1.54
+     - 1.57, 0.09, -1.05
+     - 1.03, -0.70, -1.91
+     - 2.09, 0.66, -0.35
+   * - SFDR, estimated / bench, dB
+     - 67.88 / 67.85
+     - 65.05 / 64.03
+     - 67.47 / 66.43
+     - 69.03 / 66.21
+   * - Settling, estimated / bench, ns
+     - 4.11 / 7.02
+     - 4.74 / 9.16
+     - 4.07 / 6.24
+     - 4.82 / 7.58
+   * - Sampling instant at a hold of 0.3 V, estimated / bench, ns
+     - 0.111 / 0.258
+     - 0.121 / 0.355
+     - 0.108 / 0.225
+     - 0.109 / 0.226
+
+The SFDR estimate lies within 2.9 dB of the bench and above it at every corner, which is why it aims 5 dB over the row. Settling is 0.52 to 0.65 of the bench, within a factor of 2, because the estimate leaves out the slewing of MS after a full-scale step. The pedestal's change over the input is within a factor of 2 of the bench's with the same sign, but its level lies 0.7 to 1.7 mV high, which fails at tt (``emmfit:pedestal_estimate``). VB is 0.09 to 0.21 V low at every level. The keeper charges g through M7 at the start of track, before CB lifts it, and the charge balance leaves that out (``emmfit:boost_with_keeper``). The predict bench's ``ron_error_pct`` therefore reaches 9.09 percent at ff_hot_high and 0.3 V, under the row of 10. The sampling instant is 2 to 3 times early (``emmfit:sampling_instant_estimate``), though it moves the right way with the input (later for a hold at 0.3 V). Neither of the two bounds on the boost at ff that the plan names, g less vout after a full-scale step and q less g while x is dumped onto p, is estimated yet (``emmfit:ff_bounds``). The sizing holds only VB under its bound, and the stress bench measures both pairs.
 
 The on-resistance of MS in the block
 ------------------------------------
 
-The predict bench (``python3 -m emmfit.bench.predict design/gain_cases.toml --block design/track_hold_20m.toml``) measures MS on the extracted block at each corner. Three copies of the block hold vin at 0.3, 0.9 and 1.5 V, and the clock of the chip runs one hold phase and one track phase. A current of 10 uA steps into vout halfway through track, and the on-resistance is the change of vout less vin, from just before the step to the end of track, over 10 uA. This is port to port, so it includes the wires from vin and vout to MS. Emmfit's figure is the table's on-resistance at the boosted VGS at the end of track plus the wire resistance from the port vin to the source of MS and from the port vout to its drain, which ``emmfit.extraction`` finds by nodal analysis of the extracted resistors. ``ron_error_pct`` is the worst error over the three levels. The log gives, for the worst level, the charge of every element on g, q and n in hold and in track, with the source of each number (the size file and kit, the extraction or the table).
+The predict bench (``python3 -m emmfit.bench.predict design/gain_cases.toml --block design/track_hold_20m.toml``) measures MS on the extracted block at each corner. Three copies of the block hold vin at 0.3, 0.9 and 1.5 V, and the clock of the chip runs one hold phase and one track phase. A current of 10 uA steps into vout halfway through track, and the on-resistance is the change of vout less vin, from just before the step to the end of track, over 10 uA. This is port to port, so it includes the wires from vin and vout to MS, 210.7 ohm in the committed layout, which ``emmfit.extraction`` finds by nodal analysis of the extracted resistors. ``ron_error_pct`` is the worst error over the three levels. The log gives, for the worst level, the charge of every element on g, q and n in hold and in track, with the source of each number.
 
-In ``signoff run`` of commit 84a089b the figures were as follows. The wire resistance is 103.5 ohm on the vin side and 106.4 ohm on the vout side, 209.9 ohm in all, at every corner. An ngspice operating point of the wire resistors alone gave the same two values.
+In ``signoff run`` of commit b05b6d0 the on-resistance of MS was 628 to 653 ohm at tt, 631 to 663 at ss_cold_low, 678 to 718 at ff_hot_high and 672 to 702 at ff_hot_high_rc, port to port, and the worst errors were 7.64, 7.53, 9.09 and 6.40 percent.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - vin, V
-     - VB predicted, V
-     - VB simulated, V
-     - Ron predicted, ohm
-     - Ron simulated, ohm
-     - Error, %
-   * - tt
-     - 0.3
-     - 1.5413
-     - 1.5369
-     - 670.4
-     - 674.6
-     - 0.62
-   * - tt
-     - 0.9
-     - 1.4951
-     - 1.4914
-     - 688.8
-     - 693.3
-     - 0.65
-   * - tt
-     - 1.5
-     - 1.4573
-     - 1.4411
-     - 705.8
-     - 717.3
-     - 1.60
-   * - ss_cold_low
-     - 0.3
-     - 1.4204
-     - 1.4044
-     - 678.0
-     - 692.2
-     - 2.05
-   * - ss_cold_low
-     - 0.9
-     - 1.3821
-     - 1.3676
-     - 700.5
-     - 722.6
-     - 3.06
-   * - ss_cold_low
-     - 1.5
-     - 1.3490
-     - 1.3243
-     - 722.6
-     - 767.6
-     - 5.87
-   * - ff_hot_high
-     - 0.3
-     - 1.5701
-     - 1.5573
-     - 726.0
-     - 733.2
-     - 0.98
-   * - ff_hot_high
-     - 0.9
-     - 1.5182
-     - 1.4502
-     - 745.5
-     - 778.7
-     - 4.26
-   * - ff_hot_high
-     - 1.5
-     - 1.4726
-     - 1.3581
-     - 764.8
-     - 830.3
-     - 7.88
-
-At tt and ss_cold_low the boost lies within 16 mV of the simulation at 0.3 V and within 25 mV at 1.5 V. At ff_hot_high the estimate is 13 mV high at 0.3 V but 114 mV high at 1.5 V. At the start of track q rises with p faster than M4 can pass the charge to g, and while g lags, M2 conducts from q back to vdd. The charge that it returns grows with vin and with the speed of the ff devices, and the estimate, which looks only at the end states, leaves it out. This is the term that keeps the error at ff_hot_high and 1.5 V near 8 percent, and it belongs to the sizing of M4 and the clock phasing.
-
-The measurement was checked on the schematic netlist, where no wire lies in series with MS. The review case ``python3 -m emmfit.review benches/review/ron_track.sp --corner tt,1.8,27,nom,nom`` forces the same current 80 ns into track. Its on-resistance lay within 0.5 percent of the table's 1/gds at the VGS that it measured at tt and ss_cold_low (429.3 against 427.7 ohm at 0.3 V, tt), and within 2.4 percent at ff_hot_high, where g droops during the 50 ns of the measurement. The same case on the extracted netlist gave the wire resistance as the difference, 212.6 to 214.9 ohm at tt and ss_cold_low.
+The measurement was checked on the schematic netlist of the first hand sizing, where no wire lies in series with MS. The review case ``python3 -m emmfit.review benches/review/ron_track.sp --corner tt,1.8,27,nom,nom`` forces the same current 80 ns into track. Its on-resistance lay within 0.5 percent of the table's 1/gds at the VGS that it measured at tt and ss_cold_low, and within 2.4 percent at ff_hot_high, where g drooped during the 50 ns of the measurement. That case was not run again on this block.

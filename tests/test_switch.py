@@ -1,5 +1,6 @@
 """Switch terms: on-resistance, the boost capacitor and the boosted gate voltage."""
 
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -95,3 +96,33 @@ def test_wiring_of_a_net_outside_the_boost_fails(tables):
     design = load_design(REPOSITORY / "design" / "track_hold_20m.toml")
     with pytest.raises(SwitchError, match="wiring of net 'p' given"):
         switch.bootstrap(design, tables, {"p": {"vss": 1e-15}}, "nom")
+
+
+# The block's own bootstrap with its keeper, follower and low-threshold M7
+def test_keeper_hands_n_over_below_vdd(tables):
+    design = load_design(REPOSITORY / "design" / "track_hold_20m.toml")
+    circuit = switch.bootstrap(design, tables, {}, "nom")
+    m7 = design.transistors["M7"]
+    handover = 1.8 - tables["nfet_01v8_lvt"].lookup("vth", m7.length, 0.5, 0.05, 0.0)
+    voltage, level, terms = switch.boost(circuit, 1.8, 0.9, 25e-9)
+    expected, _ = boosted_voltage(circuit, 1.8, 0.9, handover)
+    print(f"n handed over at {handover:.4f} V; g at {voltage:.4f} V")
+    assert level == 1.8 and voltage == expected
+    names = [term.name for term in terms]
+    assert "gate of M5B" in names and "overlap of MK" in names and "overlap of MT" in names
+    assert circuit.keeper.table is tables["nfet_01v8_lvt"]
+
+
+def test_follower_puts_x_at_the_input(tables):
+    design = load_design(REPOSITORY / "design" / "track_hold_20m.toml")
+    circuit = switch.bootstrap(design, tables, {}, "nom")
+    assert circuit.gate_of_connect(1.8, 1.5) == 1.5
+    alone = replace(circuit, follower=None)
+    assert alone.gate_of_connect(1.8, 1.5) < 1.5 and alone.gate_of_connect(1.8, 0.3) == 0.3
+
+
+def test_device_without_its_table_fails(tables):
+    design = load_design(REPOSITORY / "design" / "track_hold_20m.toml")
+    partial = {name: tables[name] for name in ("nfet_01v8", "pfet_01v8")}
+    with pytest.raises(SwitchError, match="M7 is nfet_01v8_lvt, and no table of it was given"):
+        switch.bootstrap(design, partial, {}, "nom")

@@ -65,12 +65,12 @@ class Bootstrap:
         return default if device.table is None else device.table
 
     def gate_of_connect(self, vdd, vin):
-        """Level of x in track: M5 pulls it from vdd down to p, which it reaches only while it stays on, and M5B,
-        gated by g, keeps it at p over the whole range."""
+        """Level of x in track: the lower of vin and vdd less M5's threshold, since M5 follows p up only while it
+        conducts, or vin over the whole range where M5B, gated by g, keeps it at p."""
         if self.follower is not None:
             return vin
         threshold = self.nfet.lookup("vth", self.pull.length, 0.5, 0.05, min(vin, 1.8))
-        return max(vin, vdd - threshold)
+        return min(vin, vdd - threshold)
 
     def keeper_capacitance(self, vdd):
         """Capacitance that n charges in track: its wiring to every net but g and q, the drain of M8 and the
@@ -249,18 +249,18 @@ def boost(circuit, vdd, vin, track_time):
 
     g follows n and the charge lost through M8 along straight lines between solutions of the charge
     balance, which the M7 term, the one that is not linear in n, bends by a few millivolts at most."""
+    table7 = circuit.table_of(circuit.keeper, circuit.nfet)
+
+    # With MK holding n at vdd, M7 charges n from g only up to its threshold below vdd
+    if circuit.holder is not None:
+        handover = vdd - table7.lookup("vth", circuit.keeper.length, 0.5, 0.05, 0.0)
+        voltage, terms = boosted_voltage(circuit, vdd, vin, handover)
+        return voltage, vdd, terms
     start, terms = boosted_voltage(circuit, vdd, vin, 0.0)
     top, _ = boosted_voltage(circuit, vdd, vin, vdd)
     held = sum(term.hold for term in terms)
     slope = (sum(term.at(start + 1e-3) for term in terms) - held) / 1e-3
     m7, m8 = circuit.keeper, circuit.discharge
-    table7 = circuit.table_of(m7, circuit.nfet)
-
-    # With MK holding n at vdd, M7 charges n from g only up to its threshold below vdd
-    if circuit.holder is not None:
-        handover = vdd - table7.lookup("vth", m7.length, 0.5, 0.05, 0.0)
-        voltage, terms = boosted_voltage(circuit, vdd, vin, handover)
-        return voltage, vdd, terms
     capacitance = circuit.keeper_capacitance(vdd)
     level, lost, elapsed, step = 0.0, 0.0, 0.0, KEEPER_FIRST_STEP
     while elapsed < track_time:

@@ -2,7 +2,7 @@
 
 Emmfit is a sizing tool for analog blocks on the SkyWater SKY130 process (sky130A). It sizes transistors from lookup tables swept in ngspice at every process and temperature corner. Gain stages are sized with fT as the design variable, and sampling switches by on-resistance against channel charge, each at its own worst corner. Its first block is a single-ended bootstrapped track-and-hold, which Emmfit carries from one chip to the next by resizing it, not by redrawing it.
 
-This release holds the block for the 20 MS/s chip as a first hand sizing, with its schematic, layout and sign-off, the lookup tables, and the sizing of gain stages. Of the switch terms, the on-resistance and the boosted VGS are built and held against the extracted block (`doc/switch.rst`). The sizing of the switch from its terms is not built yet (see [What is open](#what-is-open)).
+This release holds the block for the 20 MS/s chip, sized by Emmfit's switch terms, with its schematic, layout and sign-off, the lookup tables, and the sizing of gain stages. The block meets SFDR, settling, the pedestal and the supply current at all four corners of its configuration, and it does not yet meet the terminal voltage or the droop (see [What is open](#what-is-open)).
 
 ## The track-and-hold block
 
@@ -16,7 +16,7 @@ The block samples vin onto a 1 pF MIM hold capacitor through a bootstrapped NMOS
 | vdd | supply | 1.62 to 1.89 V |
 | vss | ground | substrate and ground |
 
-The sampling switch MS and the devices that drive its bulk sit in an isolated p-well (w) that follows vin during track, so the switch's threshold does not move with the input. The pair CC_RISE and CC_FALL couples a small net charge from the clock phases onto vout at the hold edge, which cancels the part of the pedestal that does not depend on the input. The conditions of the chip are in `chips/track_hold_20m.toml`, the sizes in `design/track_hold_20m.toml`, and the specification's limits in `signoff/track_hold_20m.limits.toml`.
+The sampling switch MS and the devices that drive its bulk sit in an isolated p-well (w) that follows vin during track, so the switch's threshold does not move with the input. A keeper holds the node n below the gate at vdd during track, and M5B keeps the gate of M4 at the bottom of the boost capacitor over the whole input range. Two small inverters make delayed copies of the clock phases. M1 releases the bottom of the boost capacitor on one of them, and the pair CC_RISE and CC_FALL couples a small net charge from both onto vout after the gate of MS has let go, which cancels the part of the pedestal that does not depend on the input. The conditions of the chip are in `chips/track_hold_20m.toml`, the sizes in `design/track_hold_20m.toml`, and the specification's limits in `signoff/track_hold_20m.limits.toml`.
 
 ## Lookup tables
 
@@ -28,9 +28,13 @@ The sampling switch MS and the devices that drive its bulk sit in an isolated p-
 
 Until the hold buffer is built, the cases of `chips/gain_cases.toml` are the gain-stage devices of the predict bench, which holds Emmfit's gm and fT of each against a fresh ngspice operating point at every corner.
 
+## Sizing the switch
+
+`python3 -m emmfit size chips/track_hold_20m.toml` sizes the bootstrapped switch from its terms at the four corners of the sign-off configuration and writes `design/track_hold_20m.toml` and the report `doc/track_hold_20m_sizing.md`, both generated. It takes the fewest fingers of MS and the smallest boost capacitor whose SFDR estimate (the second harmonic from the spread of the on-resistance over the input) reaches 65 dB and whose settling estimate keeps half of its row, with the boosted VGS held 0.1 V under the rating. It sizes the discharge device M8 by the fall of the gate, and the cancellation pair by the pedestal, centred on the hold steps that the last pedestal bench measured. It reads the wire capacitance of the boosted nets and of vout from `design/track_hold_20m_wiring.toml`, which `make design-block` writes from the last extraction together with `design/track_hold_20m_pedestal.toml`. The terms, the sizing and each estimate against its bench are in `doc/switch.rst`.
+
 ## Layout
 
-Magic's sky130 device generators draw every transistor with its guard ring and every capacitor (`layout/devices.tcl`), and `layout/track_hold.py` places and wires them with klayout.db. The 1 pF hold capacitor covers the transistors on metal 3 and 4, so its bottom plate on vss shields the devices below it, and the boost capacitor and the two cancellation capacitors sit to its right. MS, MB1 and M3 share the isolated p-well w, and M7 has an isolated p-well of its own tied to n. Both p-wells lie in one deep n-well, separated by n-well and ringed by n-well tied to vdd, which keeps the gate wire g short. M2 and M4 share one n-well tied to q. The transistors are wired on li, metal 1 and metal 2, and each port is a label on metal in the top cell (vout on metal 4, the others on metal 2).
+Magic's sky130 device generators draw every transistor with its guard ring and every capacitor (`layout/devices.tcl`), and `layout/track_hold.py` places and wires them with klayout.db. The 1 pF hold capacitor covers the transistors on metal 3 and 4, so its bottom plate on vss shields the devices below it, and the boost capacitor sits to its right with the two cancellation capacitors under it. MS, MB1, M3 and M5B share the isolated p-well w, and the four low-threshold fingers of M7 have an isolated p-well of their own tied to n. Both p-wells lie in one deep n-well, separated by n-well and ringed by n-well tied to vdd, which keeps the gate wire g short. M2 and M4 share one n-well tied to q, and the p-channel devices of the clock buffer, the two delay inverters, M6 and the keeper share one tied to vdd. The router lays g and q first and on their shortest paths, to keep the wire capacitance that lowers the boost small. The extraction of the sign-off run of commit b05b6d0 has 8.9 fF on g and 16.7 fF on q, 10.6 fF of it to p, which acts with CB. The transistors are wired on li, metal 1 and metal 2, and each port is a label on metal in the top cell (vout on metal 4, the others on metal 2).
 
 ![Layout of track_hold for the 20 MS/s chip](doc/track_hold_20m_layout.png)
 
@@ -46,7 +50,7 @@ Run the unit tests:
 
     make test
 
-`make` sweeps the lookup tables, reads the chip and size files, writes the schematic netlist with xschem, generates the devices with Magic, places and wires them with KLayout, and runs `signoff run signoff/track_hold_20m.toml`. Only a last line of SIGNOFF PASS from `signoff` means that the block is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, and `make` then still exits with 0. Until every row of `signoff/pending` is met, `make` ends in SIGNOFF OPEN, so the block is not signed off yet. Other targets build single steps: `make sizes` (sizes the gain cases into `build/sizing`, which sign-off holds against the committed `design/gain_cases.toml` and `doc/method_compare.rst`), `make design-sizes` (writes those two files again after a change of the cases or the tables), `make check` (reads the chip and size files), `make netlist`, `make devices`, `make layout` and `make png`. `make sfdr-long` runs the SFDR bench with 512 held samples at every corner, and `make crossing` runs the stress, SFDR and settling benches at ff, 1.89 V and 125 C with high R and C. Neither runs in CI.
+`make` sweeps the lookup tables, reads the chip and size files, writes the schematic netlist with xschem, generates the devices with Magic, places and wires them with KLayout, and runs `signoff run signoff/track_hold_20m.toml`. Only a last line of SIGNOFF PASS from `signoff` means that the block is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints, and `make` then still exits with 0. Until every row of `signoff/pending` is met, `make` ends in SIGNOFF OPEN, so the block is not signed off yet. Other targets build single steps: `make sizes` (sizes the gain cases into `build/sizing`, which sign-off holds against the committed `design/gain_cases.toml` and `doc/method_compare.rst`), `make design-sizes` (writes those two files again after a change of the cases or the tables), `make block-sizes` (sizes the block into `build/sizing/track_hold_20m`, which sign-off holds against `design/track_hold_20m.toml` and `doc/track_hold_20m_sizing.md`), `make design-block` (writes the wiring and pedestal views from the last sign-off, then those two files), `make check` (reads the chip and size files), `make netlist`, `make devices`, `make layout` and `make png`. `make sfdr-long` runs the SFDR bench with 512 held samples at every corner, and `make crossing` runs the stress, SFDR and settling benches at ff, 1.89 V and 125 C with high R and C alone. Neither runs in CI, though that corner is the configuration's fourth and `make` runs every bench there.
 
 The short cases of the design review run on the schematic netlist at one corner. Write the netlist with `make netlist` first, then run for example `python3 -m emmfit.review benches/review/boost_spread.sp --corner ss,1.62,-40,high,high`. After a change of the size file, `python3 -m emmfit.netlist design/track_hold_20m.toml --resize-drawn` writes the new sizes into the drawn schematic.
 
@@ -56,51 +60,33 @@ Each step removes its output before it starts, so a failed step leaves no view o
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/track_hold_20m.toml` of commit f9c8c38 on 2026-12-25, on the netlist that Magic extracted from the layout with wire resistance and capacitance. The pedestal at each corner is without mismatch. At tt the locked pedestal row also runs 20 mismatch samples.
+Every figure below comes from one `signoff run signoff/track_hold_20m.toml` of commit b05b6d0, on the netlist that Magic extracted from the layout with wire resistance and capacitance. ff_hot_high_rc is ff at 1.89 V and 125 C with high R and C, which the configuration adds to the specification's three corners. The pedestal at each corner is without mismatch. At tt the locked pedestal row also runs 20 mismatch samples. `doc/benches.rst` describes each bench and its second calculation.
 
-| Figure | tt | ss_cold_low | ff_hot_high | Limit |
-|---|---|---|---|---|
-| settling_ns, full-scale step to 0.1 percent | 8.88 | 12.70 | 7.76 | at most 20 |
-| pedestal_mv, worst of 0.3, 0.9 and 1.5 V | 1.386 | 1.748 | 1.557 | at most 3 |
-| pedestal at vin = 1.5 V, mV | -1.169 | -1.748 | -0.581 | |
-| pedestal_mv over 20 mismatch samples | 1.312 to 1.593 | | | at most 3 |
+| Figure | tt | ss_cold_low | ff_hot_high | ff_hot_high_rc | Limit |
+|---|---|---|---|---|---|
+| sfdr_db, 64 held samples at 9.6875 MHz | 67.85 | 64.03 | 66.43 | 66.21 | at least 60 |
+| settling_ns, full-scale step to 0.1 percent | 7.02 | 9.16 | 6.24 | 7.58 | at most 20 |
+| pedestal_mv, worst of 0.3, 0.9 and 1.5 V | 1.535 | 1.568 | 1.914 | 2.092 | at most 3 |
+| avg_current_ua, from vdd over the SFDR run | 4.91 | 4.50 | 5.43 | 5.77 | at most 100 |
+| max_pair_v, any terminal pair of any device | 1.938 | 1.880 | 1.965 | 1.965 | at most 1.95 |
+| droop_mv, over 25 ns from the sampling instant | 4.24 | 5.52 | 3.41 | 4.16 | at most 0.5 |
+| ron_error_pct, predicted against simulated on-resistance of MS | 7.64 | 7.53 | 9.09 | 6.40 | at most 10 |
+| max_forward_v, any junction (stretch row) | 0.710 | 0.596 | 0.663 | 0.680 | at most 0.3 |
+| settling_ns with MS at one 0.42 um finger (fault undersized_switch) | 23.4 to 38.9 at the four corners | | | | |
+| sfdr_db with CB halved (fault half_boost_cap) | 56.93 at ss_cold_low, 3 of 4 corners under 60 | | | | |
 
-| Figure | Value |
-|---|---|
-| Layout bounding box | 35.62 x 22.65 um, 806.8 um2 (stretch goal 1200 um2) |
-| Extracted wiring capacitance | 156.1 fF, with 359 wire resistors |
-| settling_ns with MS at one 0.42 um finger (fault undersized_switch) | 31.6, 51.6 and 26.5 ns at tt, ss_cold_low and ff_hot_high |
+The pedestal over 20 mismatch samples at tt was 1.489 to 1.675 mV. The layout's bounding box is 870.8 um2 (stretch goal 1200 um2), with 190.9 fF of extracted wiring capacitance and 696 wire resistors. Both faults are caught. The largest spur is the second harmonic at every corner.
 
-The settling bench extrapolates the decay of the error where vout has not settled by the end of track. At ss_cold_low with the undersized switch the extrapolated 33.66 ns agreed with 33.50 ns from a 125 ns track phase on the schematic netlist (`tests/test_settling_second_simulation.py`).
+The terminal voltage is 15 mV over the rating at both ff corners, where phi's edge kicks the gate of M4 above vdd at the start of track while phib's edge pulls the well w below ground. The droop window starts at the sampling instant, and the rest of the hold edge (the gate's overlap and the drain junction of MS as g and w return to ground) lands inside it, so the row is out of reach with this topology. Both stay on `signoff/pending` with their attempts.
 
-The predict bench gave these figures over the eleven gain cases, sized at all fifteen process and temperature corners, in one `signoff run signoff/track_hold_20m.toml` of commit 55f0d0e.
+The settling bench extrapolates the decay of the error where vout has not settled by the end of track. At ss_cold_low with the undersized switch of the first hand sizing, the extrapolated 33.66 ns agreed with 33.50 ns from a 125 ns track phase on the schematic netlist (`tests/test_settling_second_simulation.py`).
 
-| Figure | tt | ss_cold_low | ff_hot_high | Limit |
-|---|---|---|---|---|
-| gm_error_pct, predicted against simulated gm | 0.619 | 0.848 | 0.662 | at most 10 |
-| ft_error_pct, predicted against simulated fT | 0.608 | 0.823 | 0.671 | at most 10 |
-| gm_target_margin_pct, simulated gm over its target | 15.24 | 11.38 | 3.36 | at least 0 |
-| ft_target_margin_pct, simulated fT over its target | 16.68 | 18.15 | 4.26 | at least 0 |
+The predict bench gave these figures over the eleven gain cases, sized at all fifteen process and temperature corners, in the same run.
 
-The same bench measures the on-resistance of MS port to port in the extracted block at 0.3, 0.9 and 1.5 V at the end of track, against Emmfit's figure (the table's at the estimated boost, plus the wires of the extraction). In one `signoff run signoff/track_hold_20m.toml` of commit 84a089b the worst error was at 1.5 V at every corner, and the run of 55f0d0e gave the same figures.
-
-| Figure | tt | ss_cold_low | ff_hot_high | Limit |
-|---|---|---|---|---|
-| ron_error_pct, predicted against simulated on-resistance of MS | 1.60 | 5.87 | 7.88 | at most 10 |
-| on-resistance of MS at 1.5 V, simulated, ohm | 717.3 | 767.6 | 830.3 | |
-
-The SFDR, droop and stress benches gave these figures in one `signoff run signoff/track_hold_20m.toml` of commit e709bee. `doc/benches.rst` describes each bench and its second calculation.
-
-| Figure | tt | ss_cold_low | ff_hot_high | Limit |
-|---|---|---|---|---|
-| sfdr_db, 64 held samples at 9.6875 MHz | 63.46 | 60.02 | 57.91 | at least 60 |
-| avg_current_ua, from vdd over the same periods | 3.93 | 3.64 | 4.34 | at most 100 |
-| droop_mv, over 25 ns from the sampling instant | 9.05 | 9.62 | 8.74 | at most 0.5 |
-| max_pair_v, any terminal pair of any device | 2.046 | 1.977 | 2.159 | at most 1.95 |
-| max_forward_v, any junction (stretch row) | 0.709 | 0.636 | 0.650 | at most 0.3 |
-| sfdr_db with CB halved (fault half_boost_cap) | 54.41 | 48.37 | 48.86 | |
-
-The largest spur is the second harmonic at every corner. The droop is the charge of CC_FALL, which lands after the sampling instant, and the terminal voltage is exceeded between q and g at the start of track. SFDR, the terminal voltage and the droop stay on `signoff/pending` with these causes, and so does the fault, because sign-off can't count a catch on a row that already fails. The on-resistance prediction and the noise figure are not measured yet, because Emmfit does not predict on-resistance and the noise bench is not built.
+| Figure | tt | ss_cold_low | ff_hot_high | ff_hot_high_rc | Limit |
+|---|---|---|---|---|---|
+| gm_error_pct, predicted against simulated gm | 0.619 | 0.848 | 0.662 | 0.662 | at most 10 |
+| ft_error_pct, predicted against simulated fT | 0.608 | 0.823 | 0.671 | 0.671 | at most 10 |
 
 ## What is open
 
