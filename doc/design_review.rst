@@ -135,7 +135,7 @@ These came from the first runs of the SFDR, droop and stress benches on the extr
    * - B1
      - The droop row fails at every corner (8.74 to 9.62 mV against 0.5 mV). phi falls after the gate of MS has let go, so the charge of CC_FALL reaches vout 0.3 to 0.5 ns after the sampling instant, inside the window. The step coupled by the input move is only 0.34 to 0.43 mV, and the leakage a few microvolts.
      - serious
-     - Open. Three attempts were recorded on the extracted block: CC_FALL on clk (4.2 to 5.1 mV, with pedestals of 4.9 to 6.5 mV), no cancellation at all (3.0 to 3.8 mV, pedestal 5.8 mV) and the pair on the delayed phases phibd and phid of this design (3.41 to 5.52 mV). Without a cancellation, the rest of the hold edge that lands after the sampling instant (MS's gate overlap as g falls from vin to ground, and its drain junction as w returns to ground) is 0.2 mV for a hold at 0.3 V and 3.0 to 3.8 mV at 1.5 V, so no charge that does not grow with vin brings both holds under 0.5 mV (about 1.6 mV at best). The window is kept as the plan defines it, and the row stays on ``signoff/pending`` as out of reach with this topology.
+     - Open. Three attempts were recorded on the extracted block: CC_FALL on clk (4.2 to 5.1 mV, with pedestals of 4.9 to 6.5 mV), no cancellation at all (3.0 to 3.8 mV, pedestal 5.8 mV) and the pair on the delayed phases phibd and phid of this design (3.41 to 5.52 mV). Without a cancellation, the rest of the hold edge that lands after the sampling instant (MS's gate overlap as g falls from vin to ground, and its drain junction as w returns to ground) is 0.2 mV for a hold at 0.3 V and 3.0 to 3.8 mV at 1.5 V, so no charge that does not grow with vin brings both holds under 0.5 mV (1.4 to 1.8 mV at best, half the difference between the two holds). The window is kept as the plan defines it, and the row stays on ``signoff/pending`` as out of reach with this topology.
      - The droop bench in ``signoff run`` of commit e709bee. A scratch run that started the window 2 ns later gave 0.38, 0.34 and 0.43 mV at tt, ss_cold_low and ff_hot_high, which shows the cause. ``track_hold_20m:spec:droop*`` is pending.
    * - B2
      - The source junction of M2 (vdd above its n-well q) is forward-biased by 0.34 V at the start of hold at ff_hot_high, against the kit's 0.1 V window for p-channel devices.
