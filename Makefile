@@ -52,7 +52,6 @@ design-block: tables
 	  --out design/$(CHIP)_pedestal.toml
 	$(PYTHON) -m emmfit.sizing $(CHIPFILE) --tables $(TABLES) --wiring design/$(CHIP)_wiring.toml
 
-
 # Read the chip, size and limits files
 check:
 	$(CHECK)

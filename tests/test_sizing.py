@@ -452,3 +452,12 @@ def test_command_runs_as_python_module():
     result = subprocess.run([sys.executable, "-m", "emmfit", "size", "--help"], cwd=REPOSITORY, capture_output=True,
                             text=True)
     assert result.returncode == 0 and "usage: emmfit size" in result.stdout
+
+
+# A chip file goes to the switch sizing, a request file of gain cases to the gain sizing
+def test_chip_file_is_told_from_a_request_file(tmp_path):
+    assert command.is_chip_file(REPOSITORY / "chips" / "track_hold_20m.toml")
+    assert not command.is_chip_file(REPOSITORY / "chips" / "gain_cases.toml")
+    assert not command.is_chip_file(tmp_path / "none.toml")
+    (tmp_path / "commented.toml").write_text("# [hold]\nhold = 1\n")
+    assert not command.is_chip_file(tmp_path / "commented.toml")
