@@ -6,11 +6,11 @@ import math
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from emmfit.design import Capacitor, Design, DesignError, Transistor, load_chip, load_design, read_corner
+from emmfit.design import read_toml as design_toml
 from emmfit.extraction import ExtractionError, coupling, read_extracted
 from emmfit.kit import KitError
 from emmfit.lut.current import checked_table
@@ -108,13 +108,15 @@ class Estimate:
 
 
 def read_toml(path, missing=None):
-    """A TOML file's data; a missing or garbled file is an error that names it."""
+    """A TOML file's data, read as the size and chip files are; a missing or garbled file is an error that names it."""
     path = Path(path)
     if not path.is_file():
         raise TrackHoldError(f"{path}: {missing or 'file not found'}")
     try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        return design_toml(path)
+    except DesignError as error:
+        raise TrackHoldError(str(error)) from None
+    except UnicodeDecodeError as error:
         raise TrackHoldError(f"{path}: not valid TOML ({error})") from None
 
 
