@@ -71,7 +71,7 @@ Each term is evaluated at every corner and at vin of 0.3, 0.9 and 1.5 V, and the
    * - Bound on VB
      - 0.1 V under the 1.95 V rating at every corner
 
-The sizing takes the fewest fingers of MS and then the smallest CB, on a 0.5 um grid, whose SFDR estimate reaches 65 dB (the 60 dB row plus 5 dB, 3 dB of which the row keeps and 2 dB for the estimate's own error) and whose settling estimate keeps half of the 20 ns row, at every corner, with VB under its bound. CC_FALL is the generator's least capacitor of 2 x 2 um, and CC_RISE is as long as centres the pedestal. The estimates alone would centre it at 2.5 um, but they lie 0.7 to 1.7 mV above the bench (below), so once a pedestal bench of the layout exists the sizing centres its measured steps instead, moved by the change of the pair's charge at each corner. M8 takes the fewest fingers whose fall of the gate stays within 150 ps. The other devices keep the sizes of the rule table in the report.
+The sizing takes the fewest fingers of MS and then the smallest CB, on a 0.5 um grid, whose SFDR estimate reaches 65 dB (the 60 dB row plus 5 dB, 3 dB of which the row keeps and 2 dB for the estimate's own error) and whose settling estimate keeps half of the 20 ns row, at every corner, with VB under its bound. CC_FALL is the generator's least capacitor of 2 x 2 um, and CC_RISE is as long as centres the pedestal. The estimates alone would centre it at 2.55 um, but they lie 0.7 to 1.7 mV above the bench (below), so once a pedestal bench of the layout exists the sizing centres its measured steps instead, moved by the change of the pair's charge at each corner. M8 takes the fewest fingers whose fall of the gate stays within 150 ps. The other devices keep the sizes of the rule table in the report.
 
 The views come from the sign-off of the sizing before, so a change of size moves the wiring that the next sizing reads. The committed views are from the sign-off of the block with CB of 11 um, and the sizing from them chose 10.5 um.
 

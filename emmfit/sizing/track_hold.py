@@ -455,25 +455,14 @@ def worst_of(found, term):
 
 
 def cancellation_length(design, corners, wiring, chip):
-    """CC_RISE length that centres the pedestal estimates of every corner and level on zero."""
+    """CC_RISE length that centres the pedestal estimates of every corner and level, as the trim centres measured
+    steps, starting from a pair of equal capacitors."""
     zero = draft_with(design, cc_length=CC_FALL_SIDE)
-    steps = []
+    estimated = {}
     for corner in corners:
         vbs = boosts(zero, corner, wiring, chip)
-        steps += [(pedestal(zero, corner, vin, vb, wiring), corner) for vin, vb in vbs.items()]
-    low, high = min(steps, key=lambda item: item[0]), max(steps, key=lambda item: item[0])
-
-    # Net charge per volt of vdd that moves the middle of the band to zero, at the nominal capacitor corner
-    needed = -0.5 * (low[0] * low[1].hold / low[1].vdd + high[0] * high[1].hold / high[1].vdd)
-    if needed <= 0:
-        return CC_FALL_SIDE
-    length = CC_FALL_SIDE
-    base_capacitance = mim_capacitance(CC_FALL_SIDE, CC_FALL_SIDE, "nom")
-    while mim_capacitance(CC_FALL_SIDE, length, "nom") - base_capacitance < needed:
-        length = round(length + CC_GRID, 2)
-        if length > 30.0:
-            raise TrackHoldError("no CC_RISE of up to 30 um cancels the pedestal")
-    return length
+        estimated[corner.name] = {vin: pedestal(zero, corner, vin, vb, wiring) for vin, vb in vbs.items()}
+    return trimmed_length(estimated, CC_FALL_SIDE, corners)[0]
 
 
 def draft_with(design, **changes):

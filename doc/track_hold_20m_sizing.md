@@ -8,7 +8,7 @@ The terms take the wire capacitance of g, q and n from design/track_hold_20m_wir
 
 - MS: 1 finger of 2 um, the fewest that settle within 10 ns (4.82 ns at ff_hot_high_rc)
 - CB: 10.5 x 10.5 um, the smallest on a 0.5 um grid whose SFDR estimate reaches 65 dB at every corner (65.1 dB at ss_cold_low)
-- CC_RISE: 2 x 2.5 um against CC_FALL of 2 x 2 um centres the pedestal estimates of every corner and level on zero
+- CC_RISE: 2 x 2.55 um against CC_FALL of 2 x 2 um centres the pedestal estimates of every corner and level on zero
 - CC_RISE: 2 x 2.65 um taken, which centres the hold steps of the last pedestal bench, run with 2.65 um, and leaves 2.07 mV at worst
 - M8: 1 finger, the fewest whose fall of g stays within 150 ps (26 ps at ff_hot_high_rc, 0.3 V)
 
