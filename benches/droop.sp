@@ -2,8 +2,8 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* input moves about 5 ns into each hold, after the switch has opened at every corner
-Vsrc src 0 pwl(0 0.3 35n 0.3 35.1n 1.5 95n 1.5 95.1n 0.3)
+* input moves 5.05 ns into each hold, after the held value's line is fitted at every corner
+Vsrc src 0 pwl(0 0.3 35.1n 0.3 35.2n 1.5 95.1n 1.5 95.2n 0.3)
 Rsrc src vin 50
 
 * track for 25 ns, hold for 35 ns, hold edges at 30.05 ns and 90.05 ns

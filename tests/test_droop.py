@@ -1,12 +1,12 @@
-"""Droop measurement"""
+"""Droop from the end of the hold edge"""
 
 from pathlib import Path
 
 import pytest
 
 from emmfit.bench import droop
-from emmfit.bench.droop import measure
-from emmfit.bench.waveform import MeasurementError, read_wrdata
+from emmfit.bench.droop import hold_phases, measure
+from emmfit.bench.waveform import EDGE_BAND_V, MeasurementError, read_wrdata
 from emmfit.review import run_case
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,10 +41,12 @@ class Pwl:
         return self.points[-1][1]
 
 
-def hold(level, target, gate_delay=1 * NS, move_delay=5 * NS, offset=0.0, slope=0.0, step=0.0, gate_floor=0.0):
-    """One hold phase: the gate crosses the lesser of vin and vout gate_delay after the edge."""
+def hold(level, target, gate_delay=1 * NS, move_delay=5.05 * NS, offset=0.0, slope=0.0, step=0.0, gate_floor=0.0,
+         late=(0.0, 0.0)):
+    """One hold phase: the gate crosses the lesser of vin and vout gate_delay after the edge, and vout takes a
+    late step (delay, size) of the hold edge."""
     return dict(level=level, target=target, gate_delay=gate_delay, move_delay=move_delay, offset=offset,
-                slope=slope, step=step, gate_floor=gate_floor)
+                slope=slope, step=step, gate_floor=gate_floor, late=late)
 
 
 def bench_record(holds, rise_after=(35 * NS, 35 * NS), end=126 * NS):
@@ -63,11 +65,16 @@ def bench_record(holds, rise_after=(35 * NS, 35 * NS), end=126 * NS):
         clock.hold_until(rise - 0.05 * NS).to(rise + 0.05 * NS, VDD)
 
         # Output tracks to the held value, then drifts and takes the coupled step
-        vout.hold_until(edge - 0.05 * NS).to(edge, level).to(edge + 0.05 * NS, held)
+        vout.hold_until(edge - 0.05 * NS).to(edge, level).to(edge + 0.05 * NS, held + spec["slope"] * 0.05 * NS)
         crossing = edge + spec["gate_delay"]
         lesser = min(level, held)
         move = edge + spec["move_delay"]
-        drift = lambda at: held + spec["slope"] * (at - edge - 0.05 * NS)
+        drift = lambda at: held + spec["slope"] * (at - edge)
+        delay, size = spec["late"]
+        if size:
+            late = edge + delay
+            vout.to(late, drift(late)).to(late + 0.1 * NS, drift(late + 0.1 * NS) + size)
+            drift = lambda at, base=drift: base(at) + size
         vout.to(move, drift(move)).to(move + 0.1 * NS, drift(move + 0.1 * NS) + spec["step"])
         vout.to(rise, drift(rise) + spec["step"]).to(rise + 0.1 * NS, target)
 
@@ -112,21 +119,46 @@ def test_droop_against_hand_figure():
     assert first["step"] == pytest.approx(0.4e-3 - 4e3 * 1.1 * NS, abs=1e-9)
     assert second["step"] == pytest.approx(-0.4e-3 - 4e3 * 1.1 * NS, abs=1e-9)
     assert first["slope"] == pytest.approx(first["droop"] - first["step"], abs=1e-12)
-    assert (first["step_from"], first["step_to"]) == (pytest.approx(35.05 * NS), pytest.approx(36.15 * NS))
+    assert (first["step_from"], first["step_to"]) == (pytest.approx(35.10 * NS), pytest.approx(36.20 * NS))
+    assert first["end"].instant == pytest.approx(30.05 * NS, abs=1e-15)
     assert worst == pytest.approx(0.5e-3, abs=1e-9)
 
 
-@pytest.mark.parametrize("margin, fits", [(-1e-12, True), (1e-12, False)], ids=["ends_1ps_before", "ends_1ps_after"])
+def test_charge_after_the_sampling_instant_counts_in_the_edge_not_the_droop():
+    print("gate lets go 0.2 ns into hold, vout steps +3 mV at 1 ns (the well and the pair), leak -4 mV/us")
+    first = hold(0.3, 1.5, gate_delay=0.2 * NS, slope=-4e3, late=(1 * NS, 3e-3))
+    worst, holds = measure(up_down(first, hold(1.5, 0.3, gate_delay=0.2 * NS, slope=-4e3)), VDD)
+    ended = holds[0]["end"]
+    print(f"sampled at {holds[0]['sampled'] / NS:.3f} ns, {ended.note()}, droop {holds[0]['droop'] * 1e3:+.4f} mV")
+    assert holds[0]["sampled"] == pytest.approx(30.25 * NS, abs=1e-15)
+    assert ended.ended and 31.05 * NS < ended.instant < 31.15 * NS
+
+    # The edge ends where the late step enters the 20 uV band, so the rest of the band lands in the droop
+    assert holds[0]["droop"] == pytest.approx(-4e3 * 25 * NS + EDGE_BAND_V, abs=1e-9)
+    assert worst == pytest.approx(0.1e-3, abs=1e-9)
+
+
+def test_track_start_is_the_rising_edge_before_each_hold():
+    record = up_down()
+    phases = hold_phases(record["time"], record["v(clk)"], VDD)
+    print("track start, hold start, hold end:", [tuple(round(t / NS, 3) for t in phase) for phase in phases])
+    assert phases == [(pytest.approx(5.05 * NS), pytest.approx(30.05 * NS), pytest.approx(65.05 * NS)),
+                      (pytest.approx(65.05 * NS), pytest.approx(90.05 * NS), pytest.approx(125.05 * NS))]
+
+
+@pytest.mark.parametrize("margin, fits", [(1e-12, True), (-1e-12, False)], ids=["ends_1ps_before", "ends_1ps_after"])
 def test_window_against_next_rising_edge(margin, fits):
-    delay = 35 * NS - 25 * NS + margin
-    print(f"gate crossing {delay / NS:.3f} ns after the edge, window end {margin / 1e-12:+.0f} ps from the rising edge")
-    record = up_down(hold(0.3, 1.5, gate_delay=delay, move_delay=12 * NS, slope=2e3))
+    # A step inside the fit keeps the edge from ending, so the window starts 3.5 ns into hold
+    hold_length = 28.5 * NS + margin
+    print(f"window from 3.5 ns into hold, rising edge {hold_length / NS:.3f} ns after the hold edge")
+    record = bench_record([hold(0.3, 1.5, late=(4 * NS, 1e-3), slope=2e3), hold(1.5, 0.3)],
+                          rise_after=(hold_length, 35 * NS))
     if fits:
         worst, holds = measure(record, VDD)
-        assert holds[0]["sampled"] == pytest.approx(30.05 * NS + delay, abs=1e-15)
-        assert holds[0]["droop"] == pytest.approx(2e3 * 25 * NS, abs=1e-9)
+        assert not holds[0]["end"].ended
+        assert holds[0]["end"].instant == pytest.approx(33.55 * NS, abs=1e-15)
     else:
-        with pytest.raises(MeasurementError, match=r"ends at 65\.051 ns, not before the next rising clock edge at 65\.050 ns"):
+        with pytest.raises(MeasurementError, match=r"ends at 58\.550 ns, not before the next rising clock edge at 58\.549 ns"):
             measure(record, VDD)
 
 
@@ -167,15 +199,14 @@ def test_gate_never_above_in_track_fails():
         measure(record, VDD)
 
 
-@pytest.mark.parametrize("late, fits", [(GRID_S, True), (-GRID_S, False)], ids=["one_point_after", "one_point_before"])
-def test_move_against_sampling_instant(late, fits):
-    record = up_down(hold(0.3, 1.5, gate_delay=3 * NS, move_delay=3 * NS + late))
+@pytest.mark.parametrize("late, fits", [(GRID_S, True), (0.0, False)], ids=["one_point_after", "at_5_ns"])
+def test_move_against_the_fit(late, fits):
+    record = up_down(hold(0.3, 1.5, move_delay=5 * NS + late))
     if fits:
         _, holds = measure(record, VDD)
-        assert holds[0]["sampled"] == pytest.approx(33.05 * NS, abs=1e-15)
-        assert holds[0]["step_from"] == pytest.approx(33.07 * NS, abs=1e-15)
+        assert holds[0]["step_from"] == pytest.approx(35.07 * NS, abs=1e-15)
     else:
-        with pytest.raises(MeasurementError, match=r"input move at 33\.030 ns does not come after the sampling instant at 33\.050 ns"):
+        with pytest.raises(MeasurementError, match=r"leaves its held level at 35\.050 ns, before 5 ns into the hold from 30\.050 ns"):
             measure(record, VDD)
 
 
@@ -210,9 +241,10 @@ def test_command_prints_each_hold_and_the_figure(tmp_path, capsys):
     assert droop.main([str(path), "--vdd", "1.8"]) == 0
     lines = capsys.readouterr().out.splitlines()
     print("\n".join(lines))
-    assert len(lines) == 3
-    assert "input up" in lines[0] and "coupled step +0.3956 mV" in lines[0]
-    assert "input down" in lines[1] and "droop -0.2000 mV" in lines[1]
+    assert len(lines) == 5
+    assert "ends 0.000 ns into hold" in lines[0] and "ends 0.000 ns into hold" in lines[2]
+    assert "input up" in lines[1] and "coupled step +0.3956 mV" in lines[1] and "window from 30.050 ns" in lines[1]
+    assert "input down" in lines[3] and "droop -0.2000 mV" in lines[3]
     assert lines[-1] == "droop_mv = 0.3000"
 
 
@@ -271,3 +303,26 @@ def test_coupled_step_of_the_standin_against_hand_figure(tmp_path):
               f"{without['step'] * 1e3:+.5f} mV without the plain capacitor")
         assert abs(without["step"]) < 0.01 * hand
         assert with_coupling["step"] == pytest.approx(sign * hand, rel=0.05)
+
+
+def test_repeated_time_point_keeps_the_later_and_says_so(tmp_path, capsys):
+    path = write_wrdata(tmp_path / "droop.dat", up_down(hold(0.3, 1.5, slope=-4e3)))
+    assert droop.main([str(path), "--vdd", "1.8"]) == 0
+    plain = capsys.readouterr().out
+    lines = path.read_text().splitlines()
+    lines.insert(1500, lines[1500])
+    path.write_text("\n".join(lines) + "\n")
+    assert droop.main([str(path), "--vdd", "1.8"]) == 0
+    repeated = capsys.readouterr().out
+    print(repeated)
+    assert repeated.splitlines()[0] == "1 repeated time point at a breakpoint; the later of the two kept"
+    assert repeated.splitlines()[1:] == plain.splitlines()
+
+
+def test_time_that_goes_back_fails(tmp_path, capsys):
+    path = write_wrdata(tmp_path / "droop.dat", up_down())
+    lines = path.read_text().splitlines()
+    lines[1500], lines[1501] = lines[1501], lines[1500]
+    path.write_text("\n".join(lines) + "\n")
+    assert droop.main([str(path), "--vdd", "1.8"]) == 2
+    assert "droop.dat:1502: time goes back" in capsys.readouterr().err

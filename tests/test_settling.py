@@ -192,3 +192,39 @@ def test_command_prints_figure(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1].startswith("settling_ns = ")
     assert float(lines[-1].split("=")[1]) == pytest.approx(math.log(1000) * 1.5, abs=0.06)
+
+
+# Repeated time points
+
+def write_command_record(path, record):
+    names = ["time", "v(clk)", "v(src)", "v(vout)"]
+    rows = zip(*(record[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def test_repeated_point_keeps_the_later(tmp_path, capsys):
+    record = up_down(1e-9, 1.5e-9)
+    assert settling.main([str(write_command_record(tmp_path / "plain.dat", record)), "--vdd", "1.8"]) == 0
+    plain = capsys.readouterr().out.splitlines()[-1]
+
+    # Repeat a point 20 ns into the first track phase, the earlier copy 0.1 V off the settled value
+    index = round((PERIOD / 2 + 20e-9) / STEP_S)
+    for name, values in record.items():
+        values.insert(index, values[index] + (0.1 if name == "v(vout)" else 0.0))
+    path = write_command_record(tmp_path / "settling.dat", record)
+    assert settling.main([str(path), "--vdd", "1.8"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+    assert lines[0] == "1 repeated time point at a breakpoint; the later of the two kept"
+    assert lines[-1] == plain
+
+
+def test_time_that_goes_back_fails_the_command(tmp_path, capsys):
+    record = up_down(1e-9, 1.5e-9)
+    index = round((PERIOD / 2 + 20e-9) / STEP_S)
+    record["time"][index] = record["time"][index - 1] - 1e-15
+    assert settling.main([str(write_command_record(tmp_path / "settling.dat", record)), "--vdd", "1.8"]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"settling.dat:{index + 2}: time goes back" in captured.err

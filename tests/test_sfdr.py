@@ -229,6 +229,42 @@ def test_missing_vector_fails(tmp_path, capsys):
     assert status == 2 and "vector v(vout) is missing" in error
 
 
+# Repeated time points
+
+def repeat(columns, at, **earlier):
+    """The record with a second point at the time nearest at, put before it, its vectors overridden by earlier."""
+    index = min(range(len(columns["time"])), key=lambda point: abs(columns["time"][point] - at))
+    for name, values in columns.items():
+        values.insert(index, earlier.get(name, values[index]))
+    return columns
+
+
+def test_repeated_points_keep_the_later(tmp_path, capsys):
+    held = tone(64, 31, [(2, -65)])
+    plain = run_main(*write_record(tmp_path, record(held), 64), capsys)[1]
+
+    # Repeat a rising clock edge, as ngspice does at a breakpoint, and a sample instant with a wrong earlier vout
+    columns = record(held)
+    edge = 5e-9 + (SKIP + 10) * PERIOD + 0.1e-9
+    instant = 5e-9 + (SKIP + 11) * PERIOD + 0.05e-9 - LEAD
+    repeat(columns, edge)
+    repeat(columns, instant, **{"v(vout)": 0.0})
+    data, log = write_record(tmp_path, columns, 64)
+    status = sfdr.main([str(data), "--log", str(log), "--vdd", str(VDD)])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 0
+    assert "2 repeated time points at breakpoints; the later of each kept" in printed.splitlines()
+    assert f"sfdr_db = {plain['sfdr_db']:.3f}" in printed
+    assert f"avg_current_ua = {plain['avg_current_ua']:.4f}" in printed
+
+
+def test_record_without_repeats_prints_no_note(tmp_path, capsys):
+    data, log = write_record(tmp_path, record(tone(64, 31, [(2, -65)])), 64)
+    assert sfdr.main([str(data), "--log", str(log), "--vdd", str(VDD)]) == 0
+    assert "repeated" not in capsys.readouterr().out
+
+
 # Inputs that are missing or garbled
 
 def test_run_folder_comes_from_the_environment(tmp_path, capsys, monkeypatch):
@@ -274,6 +310,14 @@ def garble(data, log, fault):
         lines = data.read_text().splitlines()
         lines[40] = lines[40].replace("e-", "x-", 1)
         data.write_text("\n".join(lines) + "\n")
+    elif fault == "time_goes_back":
+        lines = data.read_text().splitlines()
+        lines[39], lines[40] = lines[40], lines[39]
+        data.write_text("\n".join(lines) + "\n")
+    elif fault == "garbled_repeat":
+        lines = data.read_text().splitlines()
+        lines[40:40] = [lines[39].replace("e-", "x-", 1)]
+        data.write_text("\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize("fault, message", [
@@ -283,6 +327,8 @@ def garble(data, log, fault):
     ("garbled_setup", "run.log: unreadable line"),
     ("truncated_record", r"sfdr.dat:\d+: 2 fields where 4 were named"),
     ("garbled_number", "sfdr.dat:41: not a number"),
+    ("time_goes_back", "sfdr.dat:41: time goes back"),
+    ("garbled_repeat", "sfdr.dat:41: not a number"),
 ])
 def test_bad_input_fails(tmp_path, capsys, fault, message):
     data, log = write_record(tmp_path, record(tone(64, 31, [(2, -65)])), 64)

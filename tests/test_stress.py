@@ -242,6 +242,61 @@ def test_time_above_limit_just_past_and_just_inside(monkeypatch, capsys, tmp_pat
     assert "1 of 12 pairs exceed 1.95 V" in printed
 
 
+@pytest.mark.parametrize("higher", ["drain", "source"])
+def test_time_above_limit_with_either_terminal_higher(monkeypatch, capsys, tmp_path, two_devices, higher):
+    time = [0, 1, 1.5, 2.5, 3, 4]
+    pulse, flat = [0, 0, 2.0, 2.0, 0, 0], [0] * 6
+    raw = two_device_raw(tmp_path / "pulse.raw", time, (pulse, flat) if higher == "drain" else (flat, pulse),
+                         (flat, flat))
+    status, printed, _ = judge(monkeypatch, capsys, two_devices, raw)
+    assert status == 0
+    print(f"XA {higher} 2.00 V above the other for 1 ns with 0.5 ns ramps: 1000 ps plus 12.5 ps on each ramp")
+    peak, at, above = row(printed, "XA", "drain-source")
+    assert (peak, at) == (2.0, 1.5)
+    assert above == pytest.approx(1025.0, abs=0.1)
+    assert figure(printed, "max_pair_v") == 2.0
+    assert "1 of 12 pairs exceed 1.95 V" in printed
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_time_above_limit_counts_both_signs(monkeypatch, capsys, tmp_path, two_devices, swapped):
+    time = [0, 1, 1.5, 2.5, 3, 4, 4.5, 5.5, 6, 7]
+    higher, lower = [0, 0, 2.0, 2.0, 0, 0, 0, 0, 0, 0], [0, 0, 0, 0, 0, 0, 1.98, 1.98, 0, 0]
+    pair = (lower, higher) if swapped else (higher, lower)
+    raw = two_device_raw(tmp_path / "both.raw", time, pair, ([0] * 10, [0] * 10))
+    status, printed, _ = judge(monkeypatch, capsys, two_devices, raw)
+    assert status == 0
+    print("2.00 V one way for 1025 ps above 1.95 V, then 1.98 V the other way for 1015.15 ps")
+    peak, at, above = row(printed, "XA", "drain-source")
+    assert (peak, at) == (2.0, 1.5)
+    assert above == pytest.approx(2040.2, abs=0.1)
+    assert figure(printed, "max_pair_v") == 2.0
+
+
+# Repeated time points
+
+@pytest.mark.parametrize("time, drain, note", [
+    ([0, 1, 2, 2, 3], [0, 1.0, 1.6, 1.2, 0], "1 repeated time point at a breakpoint; the later of the two kept"),
+    ([0, 1, 2, 2, 2, 3], [0, 1.0, 1.7, 1.6, 1.2, 0],
+     "1 repeated time point at a breakpoint, with 3 points at it; the last kept"),
+], ids=["two", "three"])
+def test_repeated_time_keeps_the_last_point(monkeypatch, capsys, tmp_path, two_devices, time, drain, note):
+    flat = [0] * len(time)
+    raw = two_device_raw(tmp_path / "repeat.raw", time, (drain, flat), (flat, flat))
+    status, printed, _ = judge(monkeypatch, capsys, two_devices, raw)
+    assert status == 0
+    assert note in printed.splitlines()
+    assert "4 points over 3.0 ns" in printed
+    assert row(printed, "XA", "drain-source")[:2] == (1.2, 2.0)
+    assert figure(printed, "max_pair_v") == 1.2
+
+
+def test_record_without_repeats_prints_no_note(monkeypatch, capsys, tmp_path, two_devices):
+    raw = two_device_raw(tmp_path / "plain.raw", [0, 1, 2], ([0, 1.2, 0], [0] * 3), ([0] * 3, [0] * 3))
+    status, printed, _ = judge(monkeypatch, capsys, two_devices, raw)
+    assert status == 0 and "repeated" not in printed
+
+
 # Inputs that must fail
 
 def test_net_missing_from_raw(monkeypatch, capsys, tmp_path, two_devices):
@@ -281,6 +336,26 @@ def test_missing_or_truncated_raw(monkeypatch, capsys, tmp_path, two_devices, cu
         write_raw(raw, vectors, cut=cut)
     status, _, error = judge(monkeypatch, capsys, two_devices, raw)
     failure(status, error, str(raw))
+
+
+@pytest.mark.parametrize("time, words", [
+    ([0, 1, 2, 1.999, 3], ("point 4: time goes back from 2e-09 s to 1.999e-09 s",)),
+    ([0, 1, 1, 0.5, 3], ("point 4: time goes back from 1e-09 s to 5e-10 s",)),
+    ([0, 1, np.nan, 2, 3], ("point 3: time that is not finite",)),
+    ([1, 1, 1, 1, 1], ("fewer than two points at distinct times",)),
+], ids=["just_back", "back_after_a_repeat", "not_finite", "one_time"])
+def test_time_that_goes_back_or_is_garbled_fails(monkeypatch, capsys, tmp_path, two_devices, time, words):
+    flat = [0] * len(time)
+    raw = two_device_raw(tmp_path / "back.raw", time, ([0, 1, 1.2, 1, 0], flat), (flat, flat))
+    status, _, error = judge(monkeypatch, capsys, two_devices, raw)
+    failure(status, error, str(raw), *words)
+
+
+def test_truncated_raw_with_a_repeat_fails(monkeypatch, capsys, tmp_path, two_devices):
+    raw = tmp_path / "cut.raw"
+    write_raw(raw, {"time": [0.0, 1e-9, 1e-9, 2e-9], "v(vdd)": [1.8] * 4}, cut=8)
+    status, _, error = judge(monkeypatch, capsys, two_devices, raw)
+    failure(status, error, str(raw), "bytes of data")
 
 
 def test_failing_simulation(tmp_path):

@@ -210,14 +210,14 @@ def pedestal_runs(folder, logs):
     for corner, text in logs.items():
         (folder / corner).mkdir(parents=True)
         if text is not None:
-            (folder / corner / "run.log").write_text(text)
+            (folder / corner / "post.log").write_text(text)
     return folder
 
 
 def run_log(*steps):
-    lines = ["ngspice run of the pedestal bench"]
+    lines = ["input 0.3 V: hold edge at 80.050 ns ends 1.520 ns into hold"]
     lines += [f"pedestal_at {level} {step}" for level, step in steps]
-    return "\n".join(lines + ["done", ""])
+    return "\n".join(lines + ["pedestal_mv = 2.0000", ""])
 
 
 def size_file(tmp_path, chip, cc_length):
@@ -247,9 +247,9 @@ def test_pedestal_view_of_runs_reads_back(tmp_path, chip, corners):
 @pytest.mark.parametrize("logs, message", [
     ({}, "no pedestal runs"),
     ({"tt_sample_1": run_log((0.3, 1.0), (0.9, 0.0), (1.5, -1.0))}, "no pedestal runs"),
-    ({"tt": run_log((0.3, 1.0), (0.9, 0.0))}, "2 pedestal_at lines, not 3"),
-    ({"tt": run_log((0.3, 1.0), (0.9, "abc"), (1.5, -1.0))}, "pedestal_at 0.9 abc is not two numbers"),
-    ({"tt": None}, "run.log: file not found"),
+    ({"tt": run_log((0.3, 1.0), (0.9, 0.0))}, "no pedestal at 1.5 V"),
+    ({"tt": run_log((0.3, 1.0), (0.9, "abc"), (1.5, -1.0))}, "unreadable line 'pedestal_at 0.9 abc'"),
+    ({"tt": None}, "post.log: file not found"),
 ])
 def test_pedestal_view_of_bad_runs_fails_in_one_line(tmp_path, chip, logs, message):
     folder = tmp_path / "pedestal"

@@ -1,8 +1,9 @@
-"""Droop of the held value."""
+"""Droop of the held value from the end of the hold edge."""
 
 import sys
 
-from emmfit.bench.waveform import MeasurementError, clock_phases, crossings, post_inputs, post_parser, read_wrdata, value_at
+from emmfit.bench.waveform import (FIT_TO_S, MeasurementError, clock_phases, crossings, hold_edge_end, post_inputs,
+                                   post_parser, read_wrdata, repeated_note, value_at)
 
 WINDOW_S = 25e-9
 FULL_SCALE_FRACTION = 0.5
@@ -54,16 +55,20 @@ def measure_hold(columns, track_start, start, end, full_scale):
     vout = columns["v(vout)"]
     sampled = sampling_instant(time, columns["v(xdut.g)"], columns["v(vin)"], vout, track_start, start, end)
 
-    # Check the window and the move against the hold phase
-    window_end = sampled + WINDOW_S
+    # Check that the input holds still until the edge's line is fitted
+    move_start, move_end = input_move(time, columns["v(src)"], start, end, MOVE_BAND_FRACTION * full_scale)
+    if not move_start > start + FIT_TO_S:
+        raise MeasurementError(
+            f"the input leaves its held level at {move_start * 1e9:.3f} ns, before {FIT_TO_S * 1e9:g} ns into the "
+            f"hold from {start * 1e9:.3f} ns")
+    edge = hold_edge_end(time, vout, start)
+
+    # Check the window against the hold phase and the move
+    window_end = edge.instant + WINDOW_S
     if not window_end < end:
         raise MeasurementError(
-            f"the window from the sampling instant at {sampled * 1e9:.3f} ns ends at {window_end * 1e9:.3f} ns, "
-            f"not before the next rising clock edge at {end * 1e9:.3f} ns")
-    move_start, move_end = input_move(time, columns["v(src)"], start, end, MOVE_BAND_FRACTION * full_scale)
-    if not move_start > sampled:
-        raise MeasurementError(
-            f"the input move at {move_start * 1e9:.3f} ns does not come after the sampling instant at {sampled * 1e9:.3f} ns")
+            f"the window from the end of the hold edge at {edge.instant * 1e9:.3f} ns ends at "
+            f"{window_end * 1e9:.3f} ns, not before the next rising clock edge at {end * 1e9:.3f} ns")
     settled = move_end + STEP_SETTLE_S
     if not settled <= window_end:
         raise MeasurementError(
@@ -71,13 +76,14 @@ def measure_hold(columns, track_start, start, end, full_scale):
 
     # Split the droop at the move, reading vout at the last point before the input leaves its held
     # level and 1 ns after it arrives, once vin and the nodes coupled to it have settled
-    droop = value_at(time, vout, window_end) - value_at(time, vout, sampled)
+    droop = value_at(time, vout, window_end) - value_at(time, vout, edge.instant)
     step = value_at(time, vout, settled) - value_at(time, vout, move_start)
     source = columns["v(src)"]
     return {
         "edge": start,
         "move": value_at(time, source, end) - value_at(time, source, start),
         "sampled": sampled,
+        "end": edge,
         "droop": droop,
         "step": step,
         "slope": droop - step,
@@ -117,6 +123,8 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"droop: error: {error}", file=sys.stderr)
         return 2
+    if repeated_note(columns):
+        print(repeated_note(columns))
     try:
         worst, holds = measure(columns, vdd)
     except MeasurementError as error:
@@ -126,8 +134,10 @@ def main(argv=None):
     # Report each hold, then the figure
     for hold in holds:
         direction = "up" if hold["move"] > 0 else "down"
+        print(f"hold from {hold['edge'] * 1e9:.3f} ns: {hold['end'].note()}")
         print(f"hold from {hold['edge'] * 1e9:.3f} ns, input {direction} {abs(hold['move']):.3f} V: "
-              f"sampled at {hold['sampled'] * 1e9:.3f} ns, droop {hold['droop'] * 1e3:+.4f} mV, "
+              f"sampled at {hold['sampled'] * 1e9:.3f} ns, window from {hold['end'].instant * 1e9:.3f} ns, "
+              f"droop {hold['droop'] * 1e3:+.4f} mV, "
               f"coupled step {hold['step'] * 1e3:+.4f} mV "
               f"({hold['step_from'] * 1e9:.3f} to {hold['step_to'] * 1e9:.3f} ns), "
               f"slope {hold['slope'] * 1e3:+.4f} mV over {WINDOW_S * 1e9:g} ns")

@@ -1,4 +1,4 @@
-"""Worst pedestal of the pedestal bench."""
+"""Pedestal at the end of the hold edge."""
 
 import argparse
 import math
@@ -7,33 +7,44 @@ import re
 import sys
 from pathlib import Path
 
-from emmfit.bench.waveform import MeasurementError
+from emmfit.bench.waveform import (MeasurementError, crossings, held_before, hold_edge_end, read_wrdata, repeated_note,
+                                   value_at)
 
 LEVELS = (0.3, 0.9, 1.5)
-LINE = re.compile(r"^pedestal_at\s+(\S+)\s+(\S+)\s*$")
+VECTORS = ("v(clk)", "v(vout)")
+STEP_LINE = re.compile(r"^pedestal_at\s+(\S+)\s+(\S+)\s*$")
 
 
-def read_pedestals(text):
-    """Pedestal in mV at each input level, from the lines the deck echoes."""
+def record_name(level):
+    return f"pedestal_{level:g}.dat"
+
+
+def measure(columns, vdd):
+    """Hold step at the end of the last hold edge of one record, and that edge's end."""
+    for name in VECTORS:
+        if name not in columns:
+            raise MeasurementError(f"vector {name} is missing")
+    time = columns[next(iter(columns))]
+    edges = crossings(time, columns["v(clk)"], vdd / 2, rising=False)
+    if not edges:
+        raise MeasurementError("no falling clock edge in the record")
+    vout = columns["v(vout)"]
+    end = hold_edge_end(time, vout, edges[-1])
+    return value_at(time, vout, end.instant) - held_before(time, vout, end.edge), end
+
+
+def measure_folder(folder, vdd, notes=None):
+    """Step and edge end at each input level, from the records in folder; notes gathers the readers' notes."""
     found = {}
-    for line in text.splitlines():
-        if not line.startswith("pedestal_at"):
-            continue
-        match = LINE.match(line.strip())
-        if not match:
-            raise MeasurementError(f"unreadable line {line.strip()!r}")
+    for level in LEVELS:
+        path = Path(folder) / record_name(level)
+        columns = read_wrdata(path)
+        if notes is not None and repeated_note(columns):
+            notes.append(f"{path.name}: {repeated_note(columns)}")
         try:
-            level, value = float(match.group(1)), float(match.group(2))
-        except ValueError:
-            raise MeasurementError(f"unreadable line {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"pedestal at {level:g} V is not a finite number")
-        if level in found:
-            raise MeasurementError(f"pedestal at {level:g} V is given twice")
-        found[level] = value
-    missing = [level for level in LEVELS if level not in found]
-    if missing:
-        raise MeasurementError(f"no pedestal at {', '.join(f'{level:g} V' for level in missing)}")
+            found[level] = measure(columns, vdd)
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: {error}") from None
     return found
 
 
@@ -43,26 +54,58 @@ def worst(pedestals):
     return level, pedestals[level]
 
 
+def read_steps(text, source):
+    """Hold step in mV at each input level, from the pedestal_at lines of a post log."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("pedestal_at"):
+            continue
+        match = STEP_LINE.match(line.strip())
+        try:
+            level, value = float(match.group(1)), float(match.group(2))
+        except (AttributeError, ValueError):
+            raise MeasurementError(f"{source}: unreadable line {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{source}: pedestal at {level:g} V is not a finite number")
+        if level in found:
+            raise MeasurementError(f"{source}: pedestal at {level:g} V is given twice")
+        found[level] = value
+    missing = [level for level in LEVELS if level not in found]
+    if missing:
+        raise MeasurementError(f"{source}: no pedestal at {', '.join(f'{level:g} V' for level in missing)}")
+    return found
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="pedestal", description="Worst pedestal from the pedestal bench.")
-    parser.add_argument("log", nargs="?", help="the deck's log (default: run.log in $SIGNOFF_DIR)")
+    parser = argparse.ArgumentParser(prog="pedestal", description="Pedestal at the end of the hold edge.")
+    parser.add_argument("folder", nargs="?", help="folder of the deck's records (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, help="supply (default: $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     try:
-        log = Path(args.log) if args.log else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        if not log.is_file():
-            raise MeasurementError(f"{log}: file not found")
-        pedestals = read_pedestals(log.read_text(errors="replace"))
-        level, value = worst(pedestals)
+        folder = Path(args.folder) if args.folder else Path(os.environ["SIGNOFF_DIR"])
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        if not vdd > 0:
+            raise MeasurementError(f"supply {vdd!r} is not positive")
+        notes = []
+        found = measure_folder(folder, vdd, notes)
     except KeyError as error:
         print(f"pedestal: error: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except ValueError:
+        print(f"pedestal: error: SIGNOFF_VDD {os.environ.get('SIGNOFF_VDD')!r} is not a number", file=sys.stderr)
         return 2
     except MeasurementError as error:
         print(f"pedestal: error: {error}", file=sys.stderr)
         return 2
 
-    # Report each level, then the figure
-    for input_level in sorted(pedestals):
-        print(f"pedestal at {input_level:g} V is {pedestals[input_level]:+.4f} mV")
+    # Report each level with its edge, then the figure
+    for note in notes:
+        print(note)
+    steps = {level: step * 1e3 for level, (step, _) in found.items()}
+    for level, (step, end) in found.items():
+        print(f"input {level:g} V: {end.note()}")
+        print(f"pedestal_at {level:g} {step * 1e3:+.4f}")
+    level, value = worst(steps)
     print(f"worst pedestal at {level:g} V")
     print(f"pedestal_mv = {abs(value):.4f}")
     return 0

@@ -3,7 +3,8 @@
 import math
 import sys
 
-from emmfit.bench.waveform import MeasurementError, post_inputs, post_parser, read_wrdata, track_phases, value_at
+from emmfit.bench.waveform import (MeasurementError, post_inputs, post_parser, read_wrdata, repeated_note,
+                                   track_phases, value_at)
 
 TOLERANCE = 1e-3
 FIT_WINDOW_S = 3e-9
@@ -80,7 +81,10 @@ def main(argv=None):
     parser = post_parser("settling", "Settling time from the settling bench.", "settling.dat")
     try:
         data, vdd = post_inputs(parser.parse_args(argv), "settling.dat")
-        worst, steps = measure(read_wrdata(data), vdd)
+        columns = read_wrdata(data)
+        if repeated_note(columns):
+            print(repeated_note(columns))
+        worst, steps = measure(columns, vdd)
     except MeasurementError as error:
         print(f"settling: error: {error}", file=sys.stderr)
         return 2

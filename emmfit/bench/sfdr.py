@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from emmfit.bench.waveform import MeasurementError, crossings, post_inputs, post_parser, read_wrdata
+from emmfit.bench.waveform import MeasurementError, crossings, post_inputs, post_parser, read_wrdata, repeated_note
 
 SETUP_LINE = "sfdr_setup"
 SETUP = re.compile(r"^sfdr_setup\s+samples\s+(\S+)\s+skip\s+(\S+)\s+fin\s+(\S+)\s+fs\s+(\S+)$")
@@ -179,6 +179,8 @@ def main(argv=None):
         except MeasurementError as error:
             raise MeasurementError(f"{log}: {error}") from None
         columns = read_wrdata(data)
+        if repeated_note(columns):
+            print(repeated_note(columns))
         try:
             result = measure(columns, setup, vdd)
         except MeasurementError as error:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from emmfit.bench.waveform import MeasurementError, input_file
+from emmfit.bench.waveform import MeasurementError, input_file, kept_points, repeated_note
 from emmfit.extraction import (CELL, TERMINALS, TRANSISTORS, ExtractionError, base, logical_lines, positional,
                                read_extracted)
 from emmfit.lut.raw import RawError, read_raw
@@ -269,11 +269,13 @@ def measure(raw, deck, subcircuit, schematic=None):
         vectors = read_raw(raw)
     except RawError as error:
         raise MeasurementError(str(error)) from None
-    time = vectors.get("time")
-    if time is None:
+    if "time" not in vectors:
         raise MeasurementError(f"{raw}: no time vector")
-    if len(time) < 2 or not np.all(np.diff(time) > 0):
-        raise MeasurementError(f"{raw}: time does not increase over two points or more")
+
+    # Keep one point at each time
+    kept = kept_points(vectors["time"], raw)
+    vectors = {name: values[kept.indices] for name, values in vectors.items()}
+    time = vectors["time"]
 
     # Judge every pair and every junction over the whole run
     voltages = Voltages(vectors, subcircuit, instance, nets, raw)
@@ -282,6 +284,8 @@ def measure(raw, deck, subcircuit, schematic=None):
     if not forwards:
         raise MeasurementError(f"{subcircuit.path}: no transistor, so no junction to judge")
     lines = [f"{raw}: {len(time)} points over {time[-1] * 1e9:.1f} ns, {len(vectors)} vectors"]
+    if repeated_note(kept):
+        lines.append(repeated_note(kept))
     lines += report(subcircuit, schematic, stresses, forwards)
     return lines, worst(stresses, 1)[0], worst(forwards, 1)[0]
 

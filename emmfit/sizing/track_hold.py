@@ -4,11 +4,12 @@ import argparse
 import hashlib
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from emmfit.bench.pedestal import read_steps
+from emmfit.bench.waveform import MeasurementError
 from emmfit.design import Capacitor, Design, DesignError, Transistor, load_chip, load_design, read_corner
 from emmfit.design import read_toml as design_toml
 from emmfit.extraction import ExtractionError, coupling, read_extracted
@@ -176,9 +177,6 @@ def read_wiring(path):
 
 
 # Pedestal view of the last sign-off
-PEDESTAL_LINE = re.compile(r"^pedestal_at\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
-
-
 def pedestal_view_text(folder, design_path):
     """Hold steps of the pedestal bench at each corner without mismatch, with the pair they were run with."""
     folder = Path(folder)
@@ -193,18 +191,14 @@ def pedestal_view_text(folder, design_path):
              f"cc_rise_length = {float(design.capacitors['CC_RISE'].length)!r}",
              f"cc_fall_length = {float(design.capacitors['CC_FALL'].length)!r}"]
     for corner in corners:
-        log = folder / corner / "run.log"
+        log = folder / corner / "post.log"
         if not log.is_file():
             raise TrackHoldError(f"{log}: file not found")
-        steps = PEDESTAL_LINE.findall(log.read_text(errors="replace"))
-        if len(steps) != LEVELS:
-            raise TrackHoldError(f"{log}: {len(steps)} pedestal_at lines, not {LEVELS}")
-        lines += ["", f"[{corner}]"]
-        for level, step in steps:
-            try:
-                lines.append(f'"{float(level):g}" = {float(step)!r}')
-            except ValueError:
-                raise TrackHoldError(f"{log}: pedestal_at {level} {step} is not two numbers") from None
+        try:
+            steps = read_steps(log.read_text(errors="replace"), log)
+        except MeasurementError as error:
+            raise TrackHoldError(str(error)) from None
+        lines += ["", f"[{corner}]"] + [f'"{level:g}" = {step!r}' for level, step in sorted(steps.items())]
     return "\n".join(lines) + "\n"
 
 

@@ -27,7 +27,7 @@ def main(folder, design, run):
         sfdr = float(one(r"^sfdr_db = (\S+)", path.read_text(), path))
         path = folder / "settling" / corner / "post.log"
         settling = float(one(r"^settling_ns = (\S+)", path.read_text(), path))
-        path = folder / "pedestal" / corner / "run.log"
+        path = folder / "pedestal" / corner / "post.log"
         steps = re.findall(r"^pedestal_at (\S+) (\S+)", path.read_text(), re.MULTILINE)
         path = folder / "droop" / corner / "post.log"
         holds = re.findall(r"^hold from (\S+) ns, input (up|down) .*?sampled at (\S+) ns", path.read_text(), re.MULTILINE)
