@@ -7,10 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from emmfit.bench import predict
+from emmfit.bench import predict, ron
 from emmfit.bench.predict import (FIGURES, MeasurementError, PredictionError, Predicted, Simulated, check_current,
                                   compare, deck, figures, least, read_points, read_prediction, report, worst)
 from emmfit.corners import header
+from emmfit.design import load_chip, load_design
+from emmfit.extraction import read_extracted
 from emmfit.lut.sweep import Corner
 from emmfit.netlist import finger_line
 from fresh_points import table
@@ -375,6 +377,35 @@ def test_switch_part_with_a_netlist_without_the_switch_fails(signoff, capsys):
     err = capsys.readouterr().err
     print(err)
     assert "predict: error:" in err and "track_hold.spice" in err
+
+
+def test_switch_part_on_the_stand_in_takes_ms_alone_and_prints_the_wire_apart(signoff, capsys):
+    """The stand-in holds 250 ohm between MS's pieces, 100 ohm of wire to vin and 150 ohm to vout."""
+    # Give the stand-in the nets g, q and n that the boost estimate reads
+    netlist = Path(signoff["SIGNOFF_NETLIST"])
+    netlist.write_text(edited((CASES / "ron_resistor_standin.spice").read_text(), ".ends track_hold",
+                              "Cw0 g q 0.5f\nCw1 n vdd 1f\nRfloat0 q 0 1e15\nRfloat1 n 0 1e15\n.ends track_hold"))
+    block = CASES.parent.parent / "design" / "track_hold_20m.toml"
+    assert predict.main([str(GRID), "--block", str(block)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    print("\n".join(lines))
+
+    # Predict the device alone here, to hold the row against 250 ohm
+    chip = load_chip(CASES.parent.parent / "chips" / "track_hold_20m.toml")
+    tables = {name: table(name, Corner("tt", 27)) for name in ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")}
+    levels = ron.predict(load_design(block), chip, chip.corners[0], read_extracted(netlist), tables)
+    errors = [100 * abs(entry.predicted / 250 - 1) for entry in levels]
+    title, = [line for line in lines if line.startswith("MS of ")]
+    assert title.endswith("at tt, 10 uA into vout at the end of track, Ron between MS's own pieces vout__a_900_80t2 "
+                          "and vin__a_512_80t1")
+    assert "      100.0  vin to the source piece vin__a_512_80t1" in lines
+    assert "      150.0  the drain piece vout__a_900_80t2 to vout" in lines
+    assert "      250.0  in all" in lines
+    for entry in levels:
+        assert (f"port to port at the {entry.name} level, for information: 500.0 ohm simulated, "
+                f"{entry.predicted + 250:.1f} ohm predicted with the wire") in lines
+    assert printed_figures(lines)["ron_error_pct"] == pytest.approx(max(errors), abs=1e-3)
+    assert [line for line in lines if line.startswith("ron_error_pct =")] == [lines[-1]]
 
 
 # Corners of the configuration that the size files know by another name

@@ -421,7 +421,7 @@ def header_level(header, kind):
 
 
 def switch_lines(args, settings, header, netlist, folder):
-    """The on-resistance of MS in the extracted block against Emmfit's at each input level."""
+    """The on-resistance of MS alone in the extracted block against Emmfit's at each input level, the wire apart."""
     chip = load_chip(args.chip)
     corner = next((entry for entry in chip.corners if entry.name == settings["CHIP_CORNER"]), None)
     if corner is None:
@@ -439,9 +439,12 @@ def switch_lines(args, settings, header, netlist, folder):
         corner = replace(corner, cap=header_level(header, "cap"), res=header_level(header, "res"))
     tables = {name: checked_table(args.tables, name, Corner(corner.process, corner.temp))
               for name in ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")}
-    levels = ron.predict(load_design(args.block), chip, corner, read_extracted(netlist), tables)
-    title = f"MS of {args.block} at {corner.name}, {ron.TEST_CURRENT * 1e6:g} uA into vout at the end of track"
-    return [title] + ron.report(ron.simulate(levels, header, netlist, chip, corner.vdd, folder))
+    design, extracted = load_design(args.block), read_extracted(netlist)
+    wiring = ron.switch_wiring(extracted)
+    levels = ron.predict(design, chip, corner, extracted, tables)
+    title = (f"MS of {args.block} at {corner.name}, {ron.TEST_CURRENT * 1e6:g} uA into vout at the end of track, "
+             f"Ron between MS's own pieces {wiring.drain} and {wiring.source}")
+    return [title] + ron.report(ron.simulate(levels, wiring, header, netlist, chip, corner.vdd, folder), wiring)
 
 
 if __name__ == "__main__":
