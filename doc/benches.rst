@@ -16,7 +16,7 @@ Every bench is a plain ngspice deck under ``benches/`` that instantiates ``track
      - ``settling_ns``
      - ``emmfit.bench.settling``
    * - pedestal
-     - DC inputs of 0.3, 0.9 and 1.5 V
+     - DC inputs of 0.3, 0.9 and 1.5 V, each held for 5.95 ns after the measured hold edge
      - ``pedestal_mv``
      - ``emmfit.bench.pedestal``
    * - sfdr
@@ -24,7 +24,7 @@ Every bench is a plain ngspice deck under ``benches/`` that instantiates ``track
      - ``sfdr_db``, ``avg_current_ua``, ``spur_bin``, ``spur_harmonic``
      - ``emmfit.bench.sfdr``
    * - droop
-     - Holds at 0.3 V and 1.5 V of about 35 ns, with the input moved to the other end of its range 5 ns into each hold
+     - Holds at 0.3 V and 1.5 V of about 35 ns, with the input moved to the other end of its range 5.05 ns into each hold
      - ``droop_mv``
      - ``emmfit.bench.droop``
    * - stress
@@ -54,10 +54,22 @@ For each transistor the bench judges all six pairs of drain, gate, source and bu
 
 The sine joins the steps at its own minimum (0.3 V, zero slope) at 387.1 ns, inside a hold phase, through a behavioural source of time in the testbench. The steps come 10 ns into a hold phase and are each followed by a whole track phase.
 
+The end of the hold edge
+------------------------
+
+The pedestal and droop benches split the held value at one instant, the end of the hold edge, so that every charge that the edge delivers is counted once. The gate of MS lets go about 0.2 to 0.4 ns after the clock's falling edge, but the well w, the rest of the gate's fall and the cancellation pair on phibd and phid still couple charge onto vout for a nanosecond or more after that. All of it belongs to the pedestal, and the droop is what the held value does afterwards.
+
+``emmfit.bench.waveform.hold_edge_end`` fits a straight line to vout from 3.5 to 5 ns after the falling clock edge at 50 percent. The end of the edge is the first instant after the clock edge from which vout less that line stays within 20 uV up to 5 ns into hold. A steady leak is part of the line, so it counts as droop and not as pedestal. Where the residual is still outside the band inside the fit, the edge is taken to end 3.5 ns into hold and the log says that it had not ended there. Both figures are printed in that case too. Because the edge ends where vout enters the band, up to 20 uV of its tail falls into the droop.
+
+Pedestal
+--------
+
+The pedestal bench runs the block at a DC input of 0.3, 0.9 and 1.5 V in turn, through 50 ohm, and writes vout and clk from 75 to 86 ns. The hold edge at 80.05 ns is measured. The pedestal at each level is vout at the end of the hold edge less vout 0.1 ns before the clock's falling edge at 50 percent, and ``pedestal_mv`` is the largest magnitude over the three levels. The log gives each level's step with its sign, as ``pedestal_at LEVEL STEP_MV``, and where its hold edge ended. The sizing reads these lines for the pedestal view of the last sign-off.
+
 Droop
 -----
 
-The droop bench holds for about 35 ns, which leaves room for a 25 ns window in every hold phase. The window starts at the sampling instant, which is found in the waveform as the first time after the falling clock edge at which the gate of MS lies below both vin and vout. The input moves 5 ns into each hold, after the sampling instant at every corner, and the post script stops with an error where the move comes first or where the window reaches the next rising edge. ``droop_mv`` is the worst magnitude of the change of vout over the window. The log splits each droop into the step that the input move couples at once (vout 1 ns after the input has arrived less vout just before it leaves) and the rest, which is called the slope.
+The droop bench holds for about 35 ns. The input stays at 0.3 or 1.5 V until 5.05 ns into each hold, after the line of the hold edge has been fitted, and then moves to the other end of its range in 100 ps. The window of 25 ns starts at the end of the hold edge, and ``droop_mv`` is the worst magnitude of the change of vout over it. The post script stops with an error where the input leaves its level before 5 ns into hold, where the window reaches the next rising clock edge, or where the input has not settled 1 ns before the window ends. The log splits each droop into the step that the input move couples at once (vout 1 ns after the input has arrived less vout just before it leaves) and the rest, which is called the slope. It also gives the sampling instant, the first time after the falling clock edge at which the gate of MS lies below both vin and vout, which the switch terms' estimate of the sampling instant is held against.
 
 How to run a bench
 ------------------

@@ -418,3 +418,93 @@ Review of the third turn's plan changes
      - A keeper that holds n at vdd puts the full vdd on M8 in track and on the keeper in hold, and makes M7's drain junction a ground-referenced load on g.
      - The keeper MK is drawn (one pfet finger of 0.5 um), M7 is four nfet_01v8_lvt fingers, and the boost term counts M7's drain junction with every other charge on g (rows V4 to V6).
      - The stress bench judges MK and M8 with every other device. Neither was among the five worst pairs at any corner in the sign-off of the committed block.
+
+Review of the switch sizing (fourth turn)
+-----------------------------------------
+
+Main at commit 1345d4a was signed off on a clean clone and probed with decks outside the project. Rows D1, D8, D9, D13, P1 and P5 are fixed in this change, together with F1, which a stand-in of the 50 MS/s hold run showed. The other rows belong to the redesign of the hold edge and to the switch estimates, which are not built yet, and each names its row in ``signoff/pending``. The runs named below are ``signoff run signoff/track_hold_20m.toml`` of RUN_REF, whose block is the same layout as that of commit 1345d4a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - The droop window started at the sampling instant, so the charge that the well w, the rest of the gate's fall and the cancellation pair deliver after the gate lets go (3 to 7 mV) landed in the droop as well as in the pedestal, which read 2 ns after the clock edge. The droop read 3.41 to 5.52 mV.
+     - Both benches split at the end of the hold edge, found once in ``emmfit.bench.waveform.hold_edge_end``. The pedestal is read there, and the droop window of 25 ns starts there. The earlier window rule of L3 is dropped.
+     - ``tests/test_hold_edge.py`` runs both decks on three stand-ins: a step 1 ns into hold (in the pedestal, not the droop), a leak of 20.8 uV/ns (in the droop, 0.520 mV, and not the pedestal) and an edge still curving at 3.5 ns (both figures printed, the log says so). ``tests/test_droop.py::test_charge_after_the_sampling_instant_counts_in_the_edge_not_the_droop``. In RUN_REF the edge ended DROOP_INSTANTS, and the droop was DROOP_FIGURES, so the droop row is met.
+   * - D2
+     - MB1 and MB2 conduct together at the hold edge, and 24 to 39 fC is drawn from vin through the source before MS opens.
+     - Not built yet. The well is to be switched break-before-make.
+     - None yet (``emmfit:break_before_make``).
+   * - D3
+     - 210.7 ohm of extracted wire lies between vin and vout in series with MS, against 420 to 500 ohm of the device.
+     - The predict bench prints the wire from vin to the source piece of MS and from its drain piece to vout apart from the row. The layout does not yet keep it under 20 ohm.
+     - ``tests/test_ron.py::test_wire_resistance_of_the_switch_by_hand`` and ``test_switch_turned_round_keeps_its_pieces``. In RUN_REF the wire was 103.7 ohm on the vin side and 107.1 ohm on the vout side (``emmfit:series_wire``).
+   * - D4
+     - The boost estimate leaves out the keeper's charge through M7 and M2's exchange with vdd, so VB is 8 to 12 percent low.
+     - Not built yet.
+     - None yet (``emmfit:boost_with_keeper``, ``track_hold_20m:spec:ron_prediction*``).
+   * - D5
+     - The pedestal estimate takes the source as ideal and divides by CH alone, and the sizing trims CC_RISE from the last pedestal bench.
+     - Not built yet. The pedestal view is now read from the post script's ``pedestal_at`` lines, which the new bench prints at the end of the hold edge.
+     - None yet (``emmfit:pedestal_estimate``).
+   * - D6
+     - The sampling instant is estimated 2 to 3 times early.
+     - Not built yet.
+     - None yet (``emmfit:sampling_instant_estimate``).
+   * - D7
+     - The settling estimate is 0.52 to 0.65 of the bench, because it leaves out the wire, the load beyond CH, the turn-on and slewing.
+     - Not built yet.
+     - None yet (``emmfit:settling_estimate``).
+   * - D8
+     - An nfet_01v8_lvt request (gm 877.1 uS, fT 2.365 MHz, VDS 0.342 V, VSB 0.169 V, margin 3 percent, max_fingers 200) needed 420 fingers at L = 14.6 um and was refused, although shorter lengths meet it.
+     - D8_FIX
+     - D8_TEST
+   * - D9
+     - One refused case kept the other 19 sized cases of a request file out of the size file.
+     - D9_FIX
+     - D9_TEST
+   * - D10
+     - A clean clone took 2314 s on 2 cores with other work on the machine, and the tables took 272 s against their budget of 4 minutes.
+     - ``.ci/run`` prints the time of the tables and of the whole run, and the plan's budget table is measured at each review.
+     - CI_TIMES
+   * - D11
+     - The stress bench's sine covers 8 of the 64 input phases, and a run of 65 periods found 1.9711 V at ff_hot_high against the bench's 1.9652 V.
+     - Not built yet.
+     - None yet (``emmfit:stress_phases``, ``track_hold_20m:spec:terminal_voltage*``).
+   * - D12
+     - Four edge effects hold the terminal voltage above 1.95 V at both ff corners.
+     - Not built yet.
+     - None yet (``track_hold_20m:spec:terminal_voltage*``).
+   * - D13
+     - Five planted slips passed every test: the on-resistance over 1 uA while 10 uA is forced, the test current reversed, the pedestal step with its sign flipped, the stress bench's time above the rating counted for one sign only, and the droop bench's track start taken from a falling edge.
+     - A test for each, each shown to fail with its slip in a scratch copy of the package.
+     - ``tests/test_ron.py::test_current_of_ten_microamperes_flows_into_vout_and_each_drop_is_divided_by_it`` and five stand-in runs against a known resistor (both on-resistance slips, 6 tests failed under each). ``tests/test_pedestal.py::test_step_keeps_its_sign`` and ``test_step_sign_of_each_level_on_a_standin`` (the sign, 6 tests failed). ``tests/test_stress.py::test_time_above_limit_with_either_terminal_higher`` and ``test_time_above_limit_counts_both_signs`` (3 tests failed). ``tests/test_droop.py::test_track_start_is_the_rising_edge_before_each_hold`` (1 test failed).
+   * - P1
+     - The on-resistance row was met at 9.09 percent only because 210.7 ohm of wire, read from the netlist that the bench simulates, sat on both sides of the comparison. MS alone is 11.3 to 13.2 percent off.
+     - The predict bench takes the on-resistance between the drain and source pieces of MS in the extracted netlist against Emmfit's figure for the device alone, and prints the wire and the port-to-port figure apart.
+     - ``tests/test_ron.py::test_device_alone_and_the_wire_on_the_stand_in_against_the_hand_figures`` (250.0 ohm between the pieces and 500.0 ohm port to port, as by hand) and ``tests/test_predict.py::test_switch_part_on_the_stand_in_takes_ms_alone_and_prints_the_wire_apart``. In RUN_REF the row read RON_FIGURES, so it is back on ``signoff/pending``.
+   * - P2
+     - Straps along both strips of MS would cut the wire but take the 0.04 fF of coupling from vin to vout that the droop row leaves.
+     - Not built yet.
+     - None yet (``emmfit:series_wire``).
+   * - P3
+     - Two sign-offs with the 50 MS/s chip would pass 60 minutes of CI.
+     - Not built yet. The second chip is the next release.
+     - None yet (``track_hold_50m:*``).
+   * - P4
+     - MB2 on phibd has only tens of ps of margin at tt and ff, and a phase later than M1 would ground p while w floats.
+     - Not built yet.
+     - None yet (``emmfit:break_before_make``).
+   * - P5
+     - A leak of 20.8 uV/ns moves vout by the 20 uV band every nanosecond, so a rule that calls a moving vout unsettled would leave the droop row without a figure.
+     - The end of the edge is found on vout less the line fitted from 3.5 to 5 ns into hold, and at the latest 3.5 ns into hold, with a note in the log.
+     - ``tests/test_hold_edge.py::test_leak_is_fitted_out``, ``test_steady_leak_counts_in_the_droop_not_the_pedestal`` and ``test_edge_still_curving_ends_at_3_5_ns``.
+   * - F1
+     - A stand-in of the 50 MS/s hold run was refused by ``emmfit.bench.sfdr`` with "time does not increase" at a point that ngspice repeats at a breakpoint, and the stress bench's check was as strict.
+     - ``emmfit.bench.waveform.kept_points`` keeps the last point at each instant and refuses time that goes back or is not finite. ``read_wrdata`` and the stress bench use it, and each post script prints a line when it drops a point.
+     - ``tests/test_waveform.py::test_repeated_time_keeps_the_later_point``, ``test_time_that_goes_back_fails``, and the repeated-point cases of ``tests/test_sfdr.py``, ``tests/test_settling.py``, ``tests/test_stress.py``, ``tests/test_droop.py`` and ``tests/test_pedestal.py``.

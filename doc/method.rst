@@ -13,17 +13,18 @@ The method
 3. The current density ID/W at that point is kept, and the device gets the whole number of 2 um fingers that meets the gm target. ID is the fingers' width times the density.
 4. With ID and W held, the VGS of each of the fifteen corners is found where the corner's table carries the same density, and gm, fT, gm/ID and the self-gain are read there. The corner of lowest gm is the worst-gm corner.
 5. Where fT falls short at any of the fifteen corners, the design target is raised by the shortfall and steps 1 to 4 run again, at most 12 times. Where gm falls short, fingers and current are scaled together, so the density, and with it fT and gm/ID, stay as they are, until the worst-gm corner meets the target.
+6. Where the worst-gm corner then needs more fingers than ``max_fingers``, length is traded for fingers. At each length that step 2 samples, VGS at the design corner is raised from the root of the fT target until the hold of step 4 meets fT at every corner and gm within ``max_fingers`` fingers, and the length of highest self-gain among those that fit is taken, refined and put on the grid as in step 2. fT then lies above its target as far as the finger limit needs. The summary line says so (for example ``L traded for fingers, since 14.62 um needs 420 against max_fingers = 200, and fT raised to 12.92 MHz at the design corner``), and the size file gives ``traded_for_fingers`` with the length and finger count that the limit ruled out (``untraded_l``, ``untraded_fingers``).
 
 Widening a device at a fixed current can't restore gm. In strong inversion gm grows only as the root of W while fT falls, and in weak inversion gm/ID is capped by the temperature, so step 5 raises the current instead. One 2 um finger of nfet_01v8 at L = 0.5 um, VDS = 0.9 V and VSB = 0 reached a gm/ID of at most 26.2 at tt and 19.8 at ff_hot_high in the review case ``benches/review/gm_corners.sp``, which sweeps VGS from 0.05 to 1.2 V. Over every length of the tables at the same bias the cap is 28.5 at tt, 27 C (L = 1 um, VGS = 0.125 V) and 21.2 at ff, 125 C (L = 0.185 um, VGS = 0.225 V). Every case is sized ``margin_pct`` above both targets (3 percent in ``chips/gain_cases.toml``) to leave room for the tables' interpolation error.
 
-A case that can't be met stops ``emmfit size`` with a message that names the case, the corner and the best figure reached, and no size file is written. This happens in these cases:
+A case that can't be met is refused with a message that names the case, the corner and the best figure reached. ``emmfit size`` still sizes every other case and writes the size file and the comparison, which name each refused case (``[[refused]]`` with its message in the size file, a row marked refused in the comparison), and then exits with 1. A case is refused in these cases:
 
 - an fT above the fastest point that some corner reaches at any allowed length. The message names the corner whose fastest point lies furthest below the target and gives the fastest point of every corner. For nfet_01v8 at VDS = 0.9 V and VSB = 0 these are 56.8 GHz at tt (L = 0.15 um, VGS = 1.55 V), 61.9 GHz at ss_cold_low and 51.1 GHz at ff_hot_high, so a target of 50 GHz with its 3 percent margin fails at ff_hot_high.
 - an fT below the fT at VGS = 0 at every allowed length, where the device would sit below the table's lowest bias (``ft_hz = 1.0``, say).
 - no length on the 5 nm grid between ``l_min_um`` and ``l_max_um`` (0.201 and 0.204 um, say).
-- an fT that some corner still misses after 12 raises, and a gm that needs more than ``max_fingers`` fingers.
+- an fT that some corner still misses after 12 raises, and a gm that needs more than ``max_fingers`` fingers at every allowed length, however far fT is raised.
 
-The command also stops, before it reads any table, on an output path that is the request file (``--out`` left out for a request inside ``design/`` names the request itself), that is a folder, or that lies under a file. It reads the request before it removes an old output, and a failed run leaves no output.
+The command also stops, before it reads any table, on an output path that is the request file (``--out`` left out for a request inside ``design/`` names the request itself), that is a folder, or that lies under a file. It reads the request before it removes an old output, and a run that stops on the request, a table or an output path leaves no output.
 
 Cases and sizes
 ---------------
@@ -46,7 +47,7 @@ Each ``[[case]]`` of the request file holds these keys. The file also names the 
    * - margin_pct, max_fingers
      - optional, in place of the file's defaults
 
-``design/gain_cases.toml`` is written by the command and says so in its first line. For each case it holds L with ``l_limit`` (empty, or the axis ends and bounds that L sits at: ``axis_start``, ``axis_end``, ``l_min_um``, ``l_max_um``), the finger count before and after step 5, ID, the raised fT target and the worst-gm corner, and at each of the fifteen corners VGS, gm, fT, gm/ID, the self-gain and the margin to each target in percent. The command prints a summary line for each case and a second line with the margins of gm and fT at every corner. ``make design-sizes`` writes it and ``doc/method_compare.rst`` again after a change of the cases or the tables. ``make sizes`` writes both into ``build/sizing``, and sign-off requires them to equal the committed files.
+``design/gain_cases.toml`` is written by the command and says so in its first line. For each case it holds L with ``l_limit`` (empty, or the axis ends and bounds that L sits at: ``axis_start``, ``axis_end``, ``l_min_um``, ``l_max_um``), the finger count before and after step 5, ``max_fingers``, ``traded_for_fingers`` (with ``untraded_l`` and ``untraded_fingers`` where it is true), ID, the raised fT target and the worst-gm corner, and at each of the fifteen corners VGS, gm, fT, gm/ID, the self-gain and the margin to each target in percent. The command prints a summary line for each case and a second line with the margins of gm and fT at every corner. ``make design-sizes`` writes it and ``doc/method_compare.rst`` again after a change of the cases or the tables. ``make sizes`` writes both into ``build/sizing``, and sign-off requires them to equal the committed files.
 
 The cases of ``chips/gain_cases.toml`` put each device in weak, moderate and strong inversion. ``ota_1mhz`` is the input pair of the reference's 1 MHz OTA (slide Design Example: 1MHz OTA), 31.4 uS into 5 pF with fT at 10 MHz. ``nfet_between_grid`` holds L between 1.1 and 1.25 um, between the table's 1.005 and 1.5 um, so that its figures come from the interpolation in L. Without ``l_min_um`` the search would take the table's own 0.75 um, whose self-gain at the fT target is higher.
 

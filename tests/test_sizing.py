@@ -13,7 +13,7 @@ from emmfit.lut.sweep import DEVICES, Corner, all_corners, table_path
 from emmfit.lut.table import load_table
 from emmfit.sizing import __main__ as command
 from emmfit.sizing.cases import load_cases
-from emmfit.sizing.gain import (LIMIT_NAMES, CornerFigures, Request, SizingError, ft_root, length_bins, size,
+from emmfit.sizing.gain import (LIMIT_NAMES, CornerFigures, Request, SizingError, fitted, ft_root, length_bins, size,
                                 size_by_habit, solve_length, worst_gm_corner)
 from emmfit.sizing.report import design_text, summary
 from fresh_points import TABLES
@@ -261,12 +261,94 @@ def test_worst_corners_are_found_in_any_order(tables, request_entry, order):
         assert entry.ft >= request_entry.ft_needed * (1 - 1e-9)
 
 
-def test_gm_beyond_the_finger_limit_fails_with_the_best_reached(tables):
-    request = replace(WEAK, max_fingers=4)
+# Length traded for fingers
+FREE = Request("free_weak", "nfet_01v8", 20e-6, 5e6, 0.9, 0.0, margin_pct=3.0)
+
+
+@pytest.fixture(scope="module")
+def untraded(tables):
+    return size(FREE, tables["nfet_01v8"], NAMES, "tt")
+
+
+@pytest.fixture(scope="module")
+def traded(tables, untraded):
+    return size(replace(FREE, max_fingers=untraded.fingers - 1), tables["nfet_01v8"], NAMES, "tt")
+
+
+def test_finger_count_just_inside_the_limit_keeps_the_length(tables, untraded):
+    sized = size(replace(FREE, max_fingers=untraded.fingers), tables["nfet_01v8"], NAMES, "tt")
+    print(summary(sized))
+    assert not untraded.traded and not sized.traded
+    assert (sized.length, sized.fingers, sized.ft_design) == (untraded.length, untraded.fingers, untraded.ft_design)
+    assert "traded" not in summary(sized)
+    cases = load_cases(REPOSITORY / "chips" / "gain_cases.toml")
+    assert "traded_for_fingers = false" in design_text(cases, [sized], "t")
+
+
+def test_finger_count_just_past_the_limit_trades_length_for_fingers(traded, untraded):
+    request = traded.request
+    line = summary(traded)
+    print(summary(untraded))
+    print(line)
+    assert request.max_fingers == untraded.fingers - 1
+    assert traded.traded and traded.fingers <= request.max_fingers
+    assert traded.length != untraded.length
+    assert (traded.untraded_length, traded.untraded_fingers) == (untraded.length, untraded.fingers)
+    assert traded.ft_design > untraded.ft_design
+    for entry in traded.corners:
+        assert entry.gm >= request.gm_needed * (1 - 1e-9)
+        assert entry.ft >= request.ft_needed * (1 - 1e-9)
+    assert (f"; L traded for fingers, since {untraded.length:g} um needs {untraded.fingers} against "
+            f"max_fingers = {request.max_fingers}, and fT raised to {traded.ft_design / 1e6:.4g} MHz at the design "
+            f"corner") in line
+
+
+def test_size_file_says_when_length_was_traded(traded, untraded):
+    cases = load_cases(REPOSITORY / "chips" / "gain_cases.toml")
+    renamed = replace(traded, request=replace(traded.request, name="two"))
+    data = tomllib.loads(design_text(cases, [untraded, renamed], "t"))
+    kept, changed = data["device"]
+    print({key: changed[key] for key in ("l", "fingers", "max_fingers", "traded_for_fingers", "untraded_l",
+                                         "untraded_fingers", "ft_design")})
+    assert (kept["traded_for_fingers"], kept["max_fingers"]) == (False, 200)
+    assert "untraded_l" not in kept and "untraded_fingers" not in kept
+    assert changed["traded_for_fingers"] is True and changed["max_fingers"] == untraded.fingers - 1
+    assert (changed["untraded_l"], changed["untraded_fingers"]) == (untraded.length, untraded.fingers)
+    assert changed["l"] == traded.length and changed["fingers"] == traded.fingers
+
+
+def test_traded_length_has_the_highest_self_gain_of_every_table_length_that_fits(tables, traded):
+    table = tables["nfet_01v8"]["tt"]
+    chosen = fitted(tables["nfet_01v8"], NAMES, traded.request, "tt", traded.length)
+    assert chosen.self_gain == pytest.approx(traded.at("tt").self_gain, rel=1e-6)
+    fits = 0
+    for length in table.axes["l"]:
+        solution = fitted(tables["nfet_01v8"], NAMES, traded.request, "tt", float(length))
+        if solution:
+            fits += 1
+            print(f"L = {length:g} um fits at fT {solution.ft / 1e6:.4g} MHz, self-gain {solution.self_gain:.1f}")
+            assert chosen.self_gain >= solution.self_gain * (1 - 1e-9), f"L = {length:g} um beats {traded.length:g} um"
+    assert fits >= 2
+
+
+@pytest.mark.parametrize("order", ["worst_first", "worst_middle"])
+def test_traded_length_is_found_in_any_order_of_the_corners(tables, traded, order):
+    sized = size(traded.request, tables["nfet_01v8"], ORDERS[order], "tt")
+    print(f"{order}: {summary(sized)}")
+    assert traded.worst_gm_corner == sized.worst_gm_corner == NAMES[-1] == "ff_hot_high"
+    assert (sized.length, sized.fingers, sized.ft_design, sized.untraded_length) == (
+        traded.length, traded.fingers, traded.ft_design, traded.untraded_length)
+
+
+def test_gm_that_fits_at_no_length_is_refused_naming_the_case(tables):
+    request = Request("no_fit", "nfet_01v8", 20e-3, 5e6, 0.9, 0.0, margin_pct=3.0, max_fingers=2)
     with pytest.raises(SizingError) as error:
         size(request, tables["nfet_01v8"], NAMES, "tt")
-    print(error.value)
-    assert "at ff_hot_high" in str(error.value) and "most reached" in str(error.value)
+    text = str(error.value)
+    print(text)
+    assert text.startswith("case no_fit (nfet_01v8) at ff_hot_high: gm needs ")
+    assert "more than max_fingers = 2" in text and "most reached" in text
+    assert "no allowed length fits within max_fingers" in text
 
 
 def test_design_corner_outside_the_specification_fails(tables):
@@ -347,13 +429,33 @@ def test_command_writes_a_size_file_that_reads_back(tmp_path):
             assert set(entry) == {"vgs", "gm", "ft", "gm_id", "self_gain", "gm_margin_pct", "ft_margin_pct"}
 
 
-def test_command_with_a_failing_case_writes_nothing(tmp_path, capsys):
-    cases = write_cases(tmp_path, CASE + CASE.replace('"one"', '"two"').replace('5e6', '100e9'))
+@pytest.mark.parametrize("refused_first", [False, True], ids=["good_first", "refused_first"])
+def test_command_with_a_refused_case_writes_the_others_and_fails(tmp_path, capsys, refused_first):
+    good, bad = CASE, CASE.replace('"one"', '"two"').replace('5e6', '100e9')
+    cases = write_cases(tmp_path, bad + good if refused_first else good + bad)
     out = tmp_path / "cases_out.toml"
+    compare = tmp_path / "compare.rst"
     out.write_text("stale\n")
-    assert command.main([str(cases), "--out", str(out), "--tables", str(TABLES)]) == 1
-    assert not out.exists()
-    assert "case two (nfet_01v8) at ss_125C: no length reaches" in capsys.readouterr().err
+    assert command.main([str(cases), "--out", str(out), "--compare", str(compare), "--tables", str(TABLES)]) == 1
+    printed = capsys.readouterr()
+    print(printed.err)
+    assert "one: nfet_01v8 L = " in printed.out
+    assert "emmfit size: refused two: case two (nfet_01v8) at ss_125C: no length reaches" in printed.err
+    assert printed.err.strip().splitlines()[-1] == "emmfit size: 1 of 2 cases refused (two); 1 sized"
+
+    # The size file holds the good case and names the refused one with its message
+    text = out.read_text()
+    assert text.startswith("# Generated by `python3 -m emmfit size ")
+    data = tomllib.loads(text)
+    assert [device["name"] for device in data["device"]] == ["one"]
+    assert [(entry["name"], entry["device"]) for entry in data["refused"]] == [("two", "nfet_01v8")]
+    assert data["refused"][0]["message"].startswith("case two (nfet_01v8) at ss_125C: no length reaches an fT of")
+
+    # The comparison holds both, the refused case in one row
+    table = compare.read_text()
+    assert "   * - one\n" in table and "     - Emmfit\n     - refused\n" in table
+    positions = [table.index(f"   * - {name}\n") for name in (("two", "one") if refused_first else ("one", "two"))]
+    assert positions == sorted(positions)
 
 
 def test_command_without_tables_fails(tmp_path, capsys):
@@ -434,12 +536,13 @@ def test_output_that_is_no_file_fails_in_one_line(tmp_path, capsys, where, messa
     assert message in err and len(err.strip().splitlines()) == 1 and "Traceback" not in err
 
 
-def test_request_with_no_grid_length_between_its_bounds_writes_nothing(tmp_path, capsys):
+def test_request_with_no_grid_length_between_its_bounds_is_refused(tmp_path, capsys):
     request = write_cases(tmp_path, CASE + "l_min_um = 0.201\nl_max_um = 0.204\n")
     out = tmp_path / "out.toml"
     assert command.main([str(request), "--tables", str(TABLES), "--out", str(out)]) == 1
-    assert not out.exists()
     assert "no length on the 5 nm grid lies between the bounds" in capsys.readouterr().err
+    data = tomllib.loads(out.read_text())
+    assert "device" not in data and [entry["name"] for entry in data["refused"]] == ["one"]
 
 
 @pytest.mark.parametrize("text", ["l_min_um = -0.2\n", "l_min_um = 0.0\n", "l_max_um = -1.0\n"])

@@ -1,12 +1,13 @@
 """Size file, comparison table and console line of sized gain stages."""
 
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from emmfit.sizing.cases import Cases
-from emmfit.sizing.gain import CornerFigures, Request, Sized
+from emmfit.sizing.gain import CornerFigures, Refused, Request, Sized
 from emmfit.sizing.report import comparison_text, design_text, summary, worst_figures
 
 NAMES = ("tt", "ss_cold_low", "ff_hot_high")
@@ -103,6 +104,17 @@ def test_comparison_gives_the_least_gm_and_ft_of_each_method(habit_case, emmfit_
     assert table[2] == ["", "", "Emmfit", "4 um, 18 x 2 um", "1.2 uA", *SPREADS[emmfit_case][5:]]
 
 
+def test_comparison_gives_a_refused_case_one_row():
+    refused = Refused(replace(WEAK, name="nfet_slow"), "case nfet_slow (nfet_01v8) at tt: no length reaches an fT")
+    pairs = [(None, refused), (None, sized(corners_of("gm_first_ft_last")))]
+    table = rows(comparison_text(REQUESTS, pairs, COMMAND + " --compare"))
+    for row in table[1:]:
+        print(" | ".join(row))
+    assert table[1] == ["nfet_slow", "nfet_01v8, 20 uS, 5 MHz", "Emmfit", "refused", "", "", ""]
+    assert table[2][:3] == ["nfet_weak", "nfet_01v8, 20 uS, 5 MHz", "habit"]
+    assert table[3][:4] == ["", "", "Emmfit", "4 um, 18 x 2 um"]
+
+
 def test_comparison_without_a_habit_solution_says_so():
     table = rows(comparison_text(REQUESTS, [(None, sized(corners_of("gm_first_ft_last")))], COMMAND + " --compare"))
     assert table[1] == ["nfet_weak", "nfet_01v8, 20 uS, 5 MHz", "habit", "no solution", "", "", ""]
@@ -143,3 +155,37 @@ def test_size_file_reads_back_with_every_corner():
             stored = entry["corner"][figures.corner]
             for key in ("vgs", "gm", "ft", "gm_id", "self_gain", "gm_margin_pct", "ft_margin_pct"):
                 assert stored[key] == pytest.approx(getattr(figures, key), rel=1e-5, abs=0), (figures.corner, key)
+
+
+# Length traded for fingers and refused cases
+def test_summary_says_when_length_was_traded():
+    device = replace(sized(corners_of("gm_first_ft_last"), request=replace(WEAK, max_fingers=18)),
+                     ft_design=7.44e6, untraded_length=12.375, untraded_fingers=19)
+    line = summary(device)
+    print(line)
+    assert line.endswith("; L traded for fingers, since 12.375 um needs 19 against max_fingers = 18, "
+                         "and fT raised to 7.44 MHz at the design corner")
+    assert "traded" not in summary(sized(corners_of("gm_first_ft_last")))
+
+
+def test_size_file_names_the_traded_and_the_refused_cases():
+    traded = replace(sized(corners_of("ties"), request=replace(WEAK, name="nfet_traded", max_fingers=18)),
+                     untraded_length=12.375, untraded_fingers=19)
+    message = 'case nfet_slow (nfet_01v8) at tt: a "quoted" reason\nover two lines'
+    refusals = [Refused(replace(WEAK, name="nfet_slow"), message),
+                Refused(replace(WEAK, name="pfet_slow", device="pfet_01v8"), "case pfet_slow: another reason")]
+    text = design_text(REQUESTS, [sized(corners_of("ties")), traded], COMMAND, refusals)
+    data = tomllib.loads(text)
+    assert [entry["name"] for entry in data["device"]] == ["nfet_weak", "nfet_traded"]
+    assert [entry["traded_for_fingers"] for entry in data["device"]] == [False, True]
+    assert [entry["max_fingers"] for entry in data["device"]] == [200, 18]
+    assert (data["device"][1]["untraded_l"], data["device"][1]["untraded_fingers"]) == (12.375, 19)
+    assert "untraded_l" not in data["device"][0]
+    assert data["refused"] == [
+        {"name": "nfet_slow", "device": "nfet_01v8", "message": message},
+        {"name": "pfet_slow", "device": "pfet_01v8", "message": "case pfet_slow: another reason"}]
+
+
+def test_size_file_of_refused_cases_alone_reads_back():
+    data = tomllib.loads(design_text(REQUESTS, [], COMMAND, [Refused(WEAK, "case nfet_weak: a reason")]))
+    assert "device" not in data and data["refused"][0]["name"] == "nfet_weak"

@@ -1,13 +1,20 @@
 """Sized VGS and self-gain against fresh simulations."""
 
+from pathlib import Path
+
 import pytest
 
 from emmfit.corners import header
+from emmfit.design import load_chip
+from emmfit.lut.current import checked_planes
 from emmfit.lut.sweep import DEVICES
 from emmfit.netlist import finger_line
+from emmfit.sizing.__main__ import FIGURES, sizing_corners
 from emmfit.sizing.gain import Request, size
-from fresh_points import CORNERS, FREQUENCY, run
+from fresh_points import CORNERS, FREQUENCY, TABLES, Point, measure, run
 from test_sizing import NAMES, tables  # noqa: F401
+
+REPOSITORY = Path(__file__).resolve().parents[1]
 
 CASES = (
     (Request("between", "nfet_01v8", 50e-6, 100e6, 0.9, 0.0, l_min=1.1, l_max=1.25, margin_pct=3.0),
@@ -54,3 +61,33 @@ def test_sized_vgs_and_self_gain_match_a_fresh_point(request_entry, corner, tabl
     # A VGS error of 1 mV moves the current by at most 4 percent in weak inversion
     assert current == pytest.approx(expected_current, rel=0.03)
     assert self_gain == pytest.approx(entry.self_gain, rel=0.05)
+
+
+# A request whose length of highest self-gain needs 420 fingers against max_fingers = 200
+DRAWN = Request("drawn_lvt", "nfet_01v8_lvt", 877.1e-6, 2.365e6, 0.342, 0.169, margin_pct=3.0, max_fingers=200)
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    corners = dict(sizing_corners(load_chip(REPOSITORY / "chips" / "track_hold_20m.toml")))
+    planes = {name: checked_planes(TABLES, DRAWN.device, corner, FIGURES, DRAWN.vds, DRAWN.vsb)
+              for name, corner in corners.items()}
+    return size(DRAWN, planes, list(corners), "tt"), corners
+
+
+@pytest.mark.parametrize("corner_name", ["ss_125C", "ff_hot_high"])
+def test_length_traded_for_fingers_meets_both_targets_at_a_fresh_point(drawn, corner_name, tmp_path):
+    sized, corners = drawn
+    entry = sized.at(corner_name)
+    print(f"{DRAWN.name}: L = {sized.length:g} um, {sized.fingers} fingers, ID {sized.current * 1e6:.2f} uA, "
+          f"fT {sized.ft_design / 1e6:.4g} MHz at tt, traded from L = {sized.untraded_length:g} um with "
+          f"{sized.untraded_fingers} fingers")
+    assert sized.traded and sized.untraded_fingers > DRAWN.max_fingers >= sized.fingers
+    fresh, = measure(DRAWN.device, corners[corner_name],
+                     [Point(sized.length, entry.vgs, DRAWN.vds, DRAWN.vsb, sized.fingers)], tmp_path)
+    print(f"{corner_name}, VGS = {entry.vgs:.4f} V: ID {fresh['id'] * 1e6:.2f} uA against "
+          f"{sized.current * 1e6:.2f} uA, gm {fresh['gm'] * 1e6:.1f} uS against {DRAWN.gm * 1e6:.1f} uS (table {entry.gm * 1e6:.1f} uS), "
+          f"fT {fresh['ft'] / 1e6:.3f} MHz against {DRAWN.ft / 1e6:.3f} MHz (table {entry.ft / 1e6:.3f} MHz)")
+    assert fresh["id"] == pytest.approx(sized.current, rel=0.03)
+    assert fresh["gm"] >= DRAWN.gm
+    assert fresh["ft"] >= DRAWN.ft

@@ -10,7 +10,7 @@ from emmfit.lut.current import checked_planes
 from emmfit.lut.sweep import Corner, SweepError, all_corners, ngspice_version
 from emmfit.lut.table import TableError
 from emmfit.sizing.cases import load_cases
-from emmfit.sizing.gain import SizingError, size, size_by_habit
+from emmfit.sizing.gain import Refused, SizingError, size, size_by_habit
 from emmfit.sizing import track_hold
 from emmfit.sizing.report import comparison_text, design_text, margins, summary, write_all
 
@@ -82,7 +82,7 @@ def main(argv=None):
         print(f"emmfit size: {problems[0]}", file=sys.stderr)
         return 1
 
-    # Read the request, then remove the old outputs, so a failed run leaves none
+    # Read the request, then remove the old outputs, so a run that stops leaves none
     failure = None
     try:
         cases = load_cases(request_path)
@@ -100,16 +100,19 @@ def main(argv=None):
         names = [name for name, _ in corners]
         version = ngspice_version()
         tables = {}
-        sized, pairs, failures = [], [], []
+        sized, pairs, refused = [], [], []
         for request in cases.requests:
             bias = (request.device, request.vds, request.vsb)
             if bias not in tables:
                 tables[bias] = load_tables(args.tables, request, corners, version)
+
+            # Keep sizing the other cases after a refusal, which the size file names
             try:
                 device = size(request, tables[bias], names, cases.design_corner)
             except SizingError as error:
-                print(f"emmfit size: {error}", file=sys.stderr)
-                failures.append(request.name)
+                print(f"emmfit size: refused {request.name}: {error}", file=sys.stderr, flush=True)
+                refused.append(Refused(request, str(error)))
+                pairs.append((None, refused[-1]))
                 continue
             sized.append(device)
             print(summary(device), flush=True)
@@ -124,16 +127,18 @@ def main(argv=None):
     except (KitError, SizingError, SweepError, TableError) as error:
         print(f"emmfit size: {error}", file=sys.stderr)
         return 1
-    if failures:
-        print(f"emmfit size: {len(failures)} of {len(cases.requests)} cases failed ({', '.join(failures)}); "
-              f"{out} not written", file=sys.stderr)
-        return 1
 
     # Write the size file and the comparison
-    writes = [(out, design_text(cases, sized, command))]
+    writes = [(out, design_text(cases, sized, command, refused))]
     if compare is not None:
         writes.append((compare, comparison_text(cases, pairs, command + " --compare")))
-    return write_all(writes)
+    status = write_all(writes)
+    if refused:
+        names = ", ".join(refusal.request.name for refusal in refused)
+        print(f"emmfit size: {len(refused)} of {len(cases.requests)} cases refused ({names}); "
+              f"{len(sized)} sized", file=sys.stderr)
+        return 1
+    return status
 
 
 if __name__ == "__main__":

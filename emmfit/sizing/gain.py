@@ -9,6 +9,8 @@ GRID = 0.005
 SAMPLES_PER_BIN = 7
 GOLDEN_STEPS = 30
 BISECTION_STEPS = 60
+FIT_STEPS = 10
+FIT_GOLDEN_STEPS = 14
 MAX_RAISES = 12
 RAISE_OVERSHOOT = 1.001
 
@@ -78,6 +80,12 @@ class Sized:
     raises: int
     corners: tuple
     length_limit: str = ""
+    untraded_length: float = None
+    untraded_fingers: int = None
+
+    @property
+    def traded(self):
+        return self.untraded_length is not None
 
     @property
     def worst_gm_corner(self):
@@ -88,6 +96,12 @@ class Sized:
             if figures.corner == name:
                 return figures
         raise KeyError(name)
+
+
+@dataclass(frozen=True)
+class Refused:
+    request: Request
+    message: str
 
 
 def worst_gm_corner(corners):
@@ -105,9 +119,9 @@ def where(request, corner):
     return f"case {request.name} ({request.device}) at {corner}"
 
 
-def crossing(low, high, reached):
+def crossing(low, high, reached, steps=BISECTION_STEPS):
     """The VGS between low and high at which reached() turns true, by bisection."""
-    for _ in range(BISECTION_STEPS):
+    for _ in range(steps):
         middle = 0.5 * (low + high)
         if reached(middle):
             high = middle
@@ -138,8 +152,12 @@ def solve_length(table, length, target, vds, vsb):
     vgs, fastest = ft_root(table, length, target, vds, vsb)
     if vgs is None:
         return None, fastest
+    return solution_at(table, length, vgs, vds, vsb), fastest
+
+
+def solution_at(table, length, vgs, vds, vsb):
     figures = {name: table.lookup(name, length, vgs, vds, vsb) for name in ("ft", "gm", "id", "id_w", "gm_gds")}
-    return Solution(length, vgs, figures["ft"], figures["gm"] / figures["id"], figures["id_w"], figures["gm_gds"]), fastest
+    return Solution(length, vgs, figures["ft"], figures["gm"] / figures["id"], figures["id_w"], figures["gm_gds"])
 
 
 def length_bins(table, l_min=None, l_max=None):
@@ -217,14 +235,25 @@ def best_length(table, request, target, corner):
                      f"the target")
         raise SlowError(text)
 
-    # Refine between the samples around the best one, inside its bin
+    def solve(length):
+        return solve_length(table, length, target, request.vds, request.vsb)[0]
+
+    solution, refined = refine(samples, best, best_bin, solve)
+    if solution is None:
+        raise SizingError(f"{where(request, corner)}: no length on the 5 nm grid near L = {refined:g} um "
+                          f"reaches an fT of {target:.4g} Hz")
+    return solution
+
+
+def refine(samples, best, best_bin, solve, steps=GOLDEN_STEPS):
+    """The solution of highest self-gain on the grid near the best sample, and the length refined off the grid."""
     row = next(row for bounds, row in samples if bounds == best_bin)
     index = next(position for position, (length, _) in enumerate(row) if length == best.length)
     low = row[max(index - 1, 0)][0]
     high = row[min(index + 1, len(row) - 1)][0]
 
     def gain(length):
-        solution, _ = solve_length(table, length, target, request.vds, request.vsb)
+        solution = solve(length)
         return (solution.self_gain if solution else -math.inf), solution
 
     ratio = (math.sqrt(5) - 1) / 2
@@ -233,7 +262,7 @@ def best_length(table, request, target, corner):
         inner_left = right - ratio * (right - left)
         inner_right = left + ratio * (right - left)
         gain_left, gain_right = gain(math.exp(inner_left))[0], gain(math.exp(inner_right))[0]
-        for _ in range(GOLDEN_STEPS):
+        for _ in range(steps):
             if gain_left >= gain_right:
                 right, inner_right, gain_right = inner_right, inner_left, gain_left
                 inner_left = right - ratio * (right - left)
@@ -250,9 +279,8 @@ def best_length(table, request, target, corner):
     candidates = {on_grid(refined, *best_bin), on_grid(best.length, *best_bin)}
     solutions = [solution for solution in (gain(length)[1] for length in sorted(candidates)) if solution]
     if not solutions:
-        raise SizingError(f"{where(request, corner)}: no length on the 5 nm grid near L = {refined:g} um "
-                          f"reaches an fT of {target:.4g} Hz")
-    return max(solutions, key=lambda solution: solution.self_gain)
+        return None, refined
+    return max(solutions, key=lambda solution: solution.self_gain), refined
 
 
 def fastest_point(table, request):
@@ -332,6 +360,121 @@ def evaluate(tables, corners, request, length, fingers, id_w):
     return tuple(figures)
 
 
+def fingers_needed(tables, corners, request, design_corner, length, vgs):
+    """The fingers at the design corner and those that hold gm at every corner, at the density of VGS at the
+    design corner, with the figures of the first count."""
+    table = tables[design_corner]
+    finger_gm = table.lookup("gm", length, vgs, request.vds, request.vsb)
+    id_w = table.lookup("id_w", length, vgs, request.vds, request.vsb)
+    fingers_at_design = max(1, math.ceil(request.gm_needed / finger_gm))
+    figures = evaluate(tables, corners, request, length, fingers_at_design, id_w)
+    worst = min(figures, key=lambda entry: entry.gm)
+    fingers = max(fingers_at_design, math.ceil(request.gm_needed / (worst.gm / fingers_at_design) * (1 - 1e-12)))
+    return fingers_at_design, fingers, figures
+
+
+def fitted(tables, corners, request, design_corner, length):
+    """The point of least VGS at one length that holds fT at the given corners within max_fingers, or None."""
+    table = tables[design_corner]
+    start, _ = ft_root(table, length, request.ft_needed, request.vds, request.vsb)
+    if start is None:
+        return None
+
+    def fits(vgs):
+        # A density that some corner's table can't carry is a point that does not fit
+        try:
+            _, fingers, figures = fingers_needed(tables, corners, request, design_corner, length, vgs)
+        except (SizingError, TableError):
+            return False
+        slowest = min(entry.ft for entry in figures)
+        return fingers <= request.max_fingers and slowest >= request.ft_needed * (1 - 1e-9)
+
+    # Step up the VGS axis from the fT root to the first point that fits, then bisect below it
+    vgs = None
+    if fits(start):
+        vgs = start
+    else:
+        previous = start
+        for point in (float(value) for value in table.axes["vgs"] if value > start):
+            design_fingers = request.gm_needed / table.lookup("gm", length, point, request.vds, request.vsb)
+            if design_fingers <= request.max_fingers and fits(point):
+                vgs = crossing(previous, point, fits, FIT_STEPS)
+                break
+            previous = point
+    if vgs is None:
+        return None
+    return solution_at(table, length, vgs, request.vds, request.vsb)
+
+
+def traded_length(tables, corners, request, design_corner, held):
+    """The length of highest self-gain whose fingers fit within max_fingers, with fT raised as far as needed, or None.
+
+    The search holds only the corners named in held, at first those of least gm and least fT at the best length.
+    Every corner is then checked, and a corner that breaks the limit joins them for another search."""
+    design_table = tables[design_corner]
+    active = list(dict.fromkeys(held))
+    while True:
+        def solve(length):
+            return fitted(tables, active, request, design_corner, length)
+
+        # Sample every bin as the length search does
+        best, best_bin, samples = None, None, []
+        for low, high in length_bins(design_table, request.l_min, request.l_max):
+            row = []
+            for length in bin_samples(design_table, low, high):
+                solution = solve(length)
+                row.append((length, solution))
+                if solution and (best is None or solution.self_gain > best.self_gain):
+                    best, best_bin = solution, (low, high)
+            samples.append(((low, high), row))
+        if best is None:
+            return None
+        solution, _ = refine(samples, best, best_bin, solve, FIT_GOLDEN_STEPS)
+        if solution is None:
+            return None
+
+        # Check every corner and hold the one that breaks the limit in the next search
+        _, fingers, figures = fingers_needed(tables, corners, request, design_corner, solution.length, solution.vgs)
+        slowest = min(figures, key=lambda entry: entry.ft)
+        breaking = []
+        if slowest.ft < request.ft_needed * (1 - 1e-9):
+            breaking.append(slowest.corner)
+        if fingers > request.max_fingers:
+            breaking.append(worst_gm_corner(figures))
+        if not breaking:
+            return solution
+        added = [corner for corner in breaking if corner not in active]
+        if not added:
+            raise SizingError(f"{where(request, breaking[0])}: the search within max_fingers = {request.max_fingers} "
+                              f"found L = {solution.length:g} um, which breaks the limit at a corner it held")
+        active += added
+
+
+def traded(request, tables, corners, design_corner, untraded, fingers_at_design, untraded_fingers, raises, figures):
+    """The sizing at the length of highest self-gain that fits within max_fingers, where the best length does not."""
+    worst = min(figures, key=lambda entry: entry.gm)
+    slowest = min(figures, key=lambda entry: entry.ft)
+    try:
+        solution = traded_length(tables, corners, request, design_corner, (worst.corner, slowest.corner))
+        if solution is not None:
+            fingers_at_design, fingers, figures = fingers_needed(tables, corners, request, design_corner,
+                                                                 solution.length, solution.vgs)
+            if fingers != fingers_at_design:
+                figures = evaluate(tables, corners, request, solution.length, fingers, solution.id_w)
+    except TableError as error:
+        raise SizingError(f"{where(request, design_corner)}: {error}") from None
+    if solution is None:
+        best_gm = worst.gm / fingers_at_design * request.max_fingers
+        raise SizingError(f"{where(request, worst.corner)}: gm needs {untraded_fingers} fingers at "
+                          f"L = {untraded.length:g} um, more than max_fingers = {request.max_fingers}, where the most "
+                          f"reached is {best_gm:.4g} S against {request.gm_needed:.4g} S, and no allowed length fits "
+                          f"within max_fingers at any VGS of the table")
+    finger_width = tables[design_corner].finger_width
+    return Sized(request, solution.length, finger_width, fingers, fingers_at_design,
+                 fingers * solution.id_w * finger_width, solution.ft, raises, figures,
+                 length_limits(tables[design_corner], request, solution.length), untraded.length, untraded_fingers)
+
+
 def size(request, tables, corners, design_corner):
     """Size one gain request at the design corner, then hold fT and gm at every corner."""
     if design_corner not in corners:
@@ -376,10 +519,8 @@ def size(request, tables, corners, design_corner):
         worst = min(figures, key=lambda entry: entry.gm)
         fingers = max(fingers_at_design, math.ceil(request.gm_needed / (worst.gm / fingers_at_design) * (1 - 1e-12)))
         if fingers > request.max_fingers:
-            best_gm = worst.gm / fingers_at_design * request.max_fingers
-            raise SizingError(f"{where(request, worst.corner)}: gm needs {fingers} fingers, more than "
-                              f"max_fingers = {request.max_fingers}; the most reached is {best_gm:.4g} S "
-                              f"against {request.gm_needed:.4g} S")
+            return traded(request, tables, corners, design_corner, solution, fingers_at_design, fingers, raises,
+                          figures)
         if fingers != fingers_at_design:
             figures = evaluate(tables, corners, request, solution.length, fingers, solution.id_w)
         return Sized(request, solution.length, finger_width, fingers, fingers_at_design,
@@ -423,3 +564,4 @@ def size_by_habit(request, tables, corners, design_corner, gm_id=10.0, length=0.
         raise SizingError(f"{where(request, design_corner)}: {error}") from None
     return Sized(request, length, table.finger_width, fingers, fingers, fingers * id_w * table.finger_width,
                  table.lookup("ft", length, vgs, request.vds, request.vsb), 0, figures)
+

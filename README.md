@@ -24,7 +24,7 @@ The sampling switch MS and the devices that drive its bulk sit in an isolated p-
 
 ## Sizing gain stages
 
-`python3 -m emmfit size chips/gain_cases.toml` sizes each gain-stage case from its gm and fT targets. At the typical corner it finds, for each L, the gm/ID at which fT meets the target, takes the L of highest self-gain and sets the current and whole 2 um fingers. It then holds the current and width at all fifteen process and temperature corners of the tables, raises the fT target until every corner meets it, and scales fingers and current together until the worst-gm corner meets gm. The sizes, with each corner's gm, fT, gm/ID, self-gain, VGS and margins, go to `design/gain_cases.toml`, which is generated. The tables run from L = 0.15 to 20.2 um, and a case whose L sits at an end of that axis or at its own bound says so. A case that can't be met stops the command with the case, the corner and the best figure, and so does a table whose record names another device, corner, kit or sweep code than its slot. The method, and a comparison with a sizing by habit (gm/ID of 10 at L = 0.5 um at tt), are in `doc/method.rst`.
+`python3 -m emmfit size chips/gain_cases.toml` sizes each gain-stage case from its gm and fT targets. At the typical corner it finds, for each L, the gm/ID at which fT meets the target, takes the L of highest self-gain and sets the current and whole 2 um fingers. It then holds the current and width at all fifteen process and temperature corners of the tables, raises the fT target until every corner meets it, and scales fingers and current together until the worst-gm corner meets gm. The sizes, with each corner's gm, fT, gm/ID, self-gain, VGS and margins, go to `design/gain_cases.toml`, which is generated. The tables run from L = 0.15 to 20.2 um, and a case whose L sits at an end of that axis or at its own bound says so. Where the worst-gm corner would need more than `max_fingers` fingers, it takes instead the length of highest self-gain whose fingers fit, raising fT as far as needed, and the summary line and the size file say so. A case that can't be met is refused with the case, the corner and the best figure. The other cases are still sized and written, the size file names each refused case with its message, and the command exits with 1. A table whose record names another device, corner, kit or sweep code than its slot stops the command. The method, and a comparison with a sizing by habit (gm/ID of 10 at L = 0.5 um at tt), are in `doc/method.rst`.
 
 Until the hold buffer is built, the cases of `chips/gain_cases.toml` are the gain-stage devices of the predict bench, which holds Emmfit's gm and fT of each against a fresh ngspice operating point at every corner.
 
