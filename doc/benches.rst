@@ -83,7 +83,7 @@ While designing, run one bench at one corner on the extracted netlist, for examp
 Results
 -------
 
-These figures come from ``signoff run signoff/track_hold_20m.toml`` of commit e709bee on 2026-12-25, on the extracted netlist.
+The figures of every row at every corner are in the README's results table. Those below come from the same run, ``signoff run signoff/track_hold_20m.toml`` of commit 8c79c23 on a clean clone, and give what the pedestal and droop benches found at the hold edge.
 
 .. list-table::
    :header-rows: 1
@@ -92,52 +92,39 @@ These figures come from ``signoff run signoff/track_hold_20m.toml`` of commit e7
      - tt
      - ss_cold_low
      - ff_hot_high
-     - Limit
-   * - sfdr_db
-     - 63.46
-     - 60.02
-     - 57.91
-     - at least 60
-   * - largest spur
-     - bin 2, harmonic 2
-     - bin 2, harmonic 2
-     - bin 2, harmonic 2
-     -
-   * - avg_current_ua
-     - 3.93
-     - 3.64
-     - 4.34
-     - at most 100
-   * - droop_mv
-     - 9.05
-     - 9.62
-     - 8.74
-     - at most 0.5
-   * - coupled step of the droop, up and down, mV
-     - +0.383, -0.383
-     - +0.342, -0.342
-     - +0.432, -0.431
-     -
-   * - max_pair_v
-     - 2.046 (M2 gate to bulk)
-     - 1.977 (M7 drain to bulk)
-     - 2.159 (M4 drain to bulk)
-     - at most 1.95
-   * - max_forward_v
-     - 0.709 (MS drain)
-     - 0.636 (MS drain)
-     - 0.650 (MS drain)
-     - stretch, at most 0.3
+     - ff_hot_high_rc
+   * - end of the hold edge after the clock's falling edge, pedestal bench at 0.3 / 0.9 / 1.5 V, ns
+     - 1.578 / 1.621 / 1.669
+     - 2.361 / 2.396 / 2.433
+     - 1.244 / 1.330 / 1.412
+     - 1.417 / 1.463 / 1.531
+   * - hold step at 0.3 / 0.9 / 1.5 V, mV
+     - +1.414 / -0.336 / -1.548
+     - +1.640 / +0.170 / -0.956
+     - +1.015 / -0.720 / -1.928
+     - +2.075 / +0.648 / -0.360
+   * - sampling instant after the clock's falling edge, droop bench, hold at 0.3 / 1.5 V, ns
+     - 0.258 / 0.212
+     - 0.355 / 0.315
+     - 0.225 / 0.171
+     - 0.226 / 0.173
+   * - end of the hold edge, droop bench, hold at 0.3 / 1.5 V, ns
+     - 1.578 / 1.668
+     - 2.360 / 2.432
+     - 1.243 / 1.384
+     - 1.416 / 1.506
+   * - droop, up and down move, mV
+     - +0.415 / -0.372
+     - +0.375 / -0.326
+     - +0.465 / -0.423
+     - +0.373 / -0.329
+   * - coupled step of the move, up and down, mV
+     - +0.394 / -0.394
+     - +0.352 / -0.351
+     - +0.444 / -0.444
+     - +0.352 / -0.331
 
-The SFDR row fails at ff_hot_high, and the terminal voltage and droop rows fail at every corner. Each stays on ``signoff/pending`` with its cause until the switch terms resize the block.
-
-The droop is not leakage. phi falls after the gate of MS has let go, so the charge of CC_FALL reaches vout 0.3 to 0.5 ns after the sampling instant, inside the window. Once that edge has passed, vout is flat to a few microvolts, and a window started 2 ns after the sampling instant gave 0.38, 0.34 and 0.43 mV at tt, ss_cold_low and ff_hot_high in a scratch run of the same records. The specification's window is kept as written, so the cancellation of the pedestal must land by the sampling instant.
-
-At the start of every track phase, q rises above vdd while g is still near ground, and the pairs of M2 and M4 between q and g exceed 1.95 V for about 180 ps each time, with the peak after the full-scale step (2.158 V at ff_hot_high). The drain junction of MS is forward-biased by 0.64 to 0.71 V at the start of track after the up-step, because MB1 lifts w before vout follows, and the source junction of M2 (vdd above q) reaches 0.34 V at the start of hold at ff_hot_high.
-
-With CB halved (the fault half_boost_cap), SFDR fell to 54.41, 48.37 and 48.86 dB at tt, ss_cold_low and ff_hot_high in the same run. Sign-off can't count this as a catch while the unfaulted block misses the row, so the fault stays on ``signoff/pending``.
-
-The crossing of ff, 1.89 V and 125 C with high R and C (``make crossing`` on commit e709bee) gave SFDR of 58.10 dB, 4.74 uA, settling of 9.06 ns, ``max_pair_v`` of 2.159 V (M2 gate to bulk) and ``max_forward_v`` of 0.674 V.
+The hold edge ends 1.0 to 2.1 ns after the sampling instant, which is the charge that the earlier window counted twice. Every edge ended inside the 20 uV band before 3.5 ns into hold, so no log notes an edge that had not ended. Almost all of the droop is the input fed through from vin to vout while it moves by 1.2 V. The rest, +20 to +25 uV in seven of the eight holds and +2 uV in the down move at ff_hot_high_rc, is the tail of the hold edge inside the band and a slope of 0.2 to 2 uV/ns, and no leakage shows at this scale. The worst droop, 0.465 mV at ff_hot_high, leaves 0.035 mV of the row.
 
 Second calculations
 -------------------
@@ -156,8 +143,11 @@ Second calculations
      - The bench run on a stand-in of 18 kohm from vdd to vss gives 100.0000 uA against 1.8 V / 18 kohm.
      - ``tests/test_sfdr.py``
    * - droop_mv
-     - The bench run on a stand-in with 0.5 fF from vin to vout and 1 pF on vout gives a coupled step of 0.5987 mV against 0.5997 mV by hand. On the extracted block at tt, 0.3424 fF from vin to vout over 1072.1 fF on vout, times the 1.2 V move, gives 0.3833 mV against 0.3827 mV from the bench (0.3421 against 0.3416 mV at ss_cold_low, 0.4322 against 0.4316 mV at ff_hot_high).
-     - ``tests/test_droop.py`` and a scratch run of the bench
+     - The bench run on a stand-in with 0.5 fF from vin to vout and 1 pF on vout gives a coupled step of 0.5987 mV against 0.5997 mV by hand. In the run of commit 8c79c23, 0.3554 fF of extracted wire from vin to vout over everything on vout (CH and the cancellation pair from the kit's MIM density at the corner, and 51.2 fF of wiring), times the 1.2 V move, gives 0.3947, 0.3523 and 0.4451 mV at the nominal, high and low capacitor corners, against 0.3942 mV at tt, 0.3521 mV at ss_cold_low and 0.4444 mV at ff_hot_high from the bench. The hand figure leaves out the junctions of MS.
+     - ``tests/test_droop.py`` and the extracted netlist of the run
+   * - pedestal_mv and the end of the hold edge
+     - Stand-ins run through both decks: a step of 2 fF from a delayed copy of the inverted clock onto 1 pF gives +3.5728 mV against 3.5928 mV by hand less the 20 uV band at each level, and the same with the copy not inverted gives the step with its sign turned. A leak of 20.8 nA from 1 pF gives a pedestal under 1 uV and a droop of 0.5200 mV against 0.520 mV by hand.
+     - ``tests/test_pedestal.py`` and ``tests/test_hold_edge.py``
    * - max_pair_v, max_forward_v
      - A stand-in with a planted 2.00 V pulse of 300 ps across one drain-gate pair reads back 2.00 V within 3 mV and 302.5 ps above 1.95 V within 5 ps, and planted forward biases of 0.25 V (p-channel drain) and 0.20 V (n-channel source) read back with their sense. On the schematic netlist at tt, the gate-to-drain voltage of MS in the middle of a track phase was 1.6245 V against 1.6443 V from the divider of CB against 15.5 fF on g and q plus the lag of vout.
      - ``tests/test_stress.py``

@@ -422,7 +422,7 @@ Review of the third turn's plan changes
 Review of the switch sizing (fourth turn)
 -----------------------------------------
 
-Main at commit 1345d4a was signed off on a clean clone and probed with decks outside the project. Rows D1, D8, D9, D13, P1 and P5 are fixed in this change, together with F1, which a stand-in of the 50 MS/s hold run showed. The other rows belong to the redesign of the hold edge and to the switch estimates, which are not built yet, and each names its row in ``signoff/pending``. The runs named below are ``signoff run signoff/track_hold_20m.toml`` of RUN_REF, whose block is the same layout as that of commit 1345d4a.
+Main at commit 1345d4a was signed off on a clean clone and probed with decks outside the project. Rows D1, D8, D9, D13, P1 and P5 are fixed in this change, together with F1, which a stand-in of the 50 MS/s hold run showed. The other rows belong to the redesign of the hold edge and to the switch estimates, which are not built yet, and each names its row in ``signoff/pending``. The run named below is ``signoff run signoff/track_hold_20m.toml`` of commit 8c79c23 in ``.ci/run`` on a clean clone, whose block is the same layout as that of commit 1345d4a.
 
 .. list-table::
    :header-rows: 1
@@ -435,7 +435,7 @@ Main at commit 1345d4a was signed off on a clean clone and probed with decks out
    * - D1
      - The droop window started at the sampling instant, so the charge that the well w, the rest of the gate's fall and the cancellation pair deliver after the gate lets go (3 to 7 mV) landed in the droop as well as in the pedestal, which read 2 ns after the clock edge. The droop read 3.41 to 5.52 mV.
      - Both benches split at the end of the hold edge, found once in ``emmfit.bench.waveform.hold_edge_end``. The pedestal is read there, and the droop window of 25 ns starts there. The earlier window rule of L3 is dropped.
-     - ``tests/test_hold_edge.py`` runs both decks on three stand-ins: a step 1 ns into hold (in the pedestal, not the droop), a leak of 20.8 uV/ns (in the droop, 0.520 mV, and not the pedestal) and an edge still curving at 3.5 ns (both figures printed, the log says so). ``tests/test_droop.py::test_charge_after_the_sampling_instant_counts_in_the_edge_not_the_droop``. In RUN_REF the edge ended DROOP_INSTANTS, and the droop was DROOP_FIGURES, so the droop row is met.
+     - ``tests/test_hold_edge.py`` runs both decks on three stand-ins: a step 1 ns into hold (in the pedestal, not the droop), a leak of 20.8 uV/ns (in the droop, 0.520 mV, and not the pedestal) and an edge still curving at 3.5 ns (both figures printed, the log says so). ``tests/test_droop.py::test_charge_after_the_sampling_instant_counts_in_the_edge_not_the_droop``. In that run the edge ended 1.24 to 2.43 ns after the clock's falling edge, 1.0 to 2.1 ns after the sampling instant, and the droop was 0.415, 0.375, 0.465 and 0.373 mV at tt, ss_cold_low, ff_hot_high and ff_hot_high_rc, so the droop row is met.
    * - D2
      - MB1 and MB2 conduct together at the hold edge, and 24 to 39 fC is drawn from vin through the source before MS opens.
      - Not built yet. The well is to be switched break-before-make.
@@ -443,7 +443,7 @@ Main at commit 1345d4a was signed off on a clean clone and probed with decks out
    * - D3
      - 210.7 ohm of extracted wire lies between vin and vout in series with MS, against 420 to 500 ohm of the device.
      - The predict bench prints the wire from vin to the source piece of MS and from its drain piece to vout apart from the row. The layout does not yet keep it under 20 ohm.
-     - ``tests/test_ron.py::test_wire_resistance_of_the_switch_by_hand`` and ``test_switch_turned_round_keeps_its_pieces``. In RUN_REF the wire was 103.7 ohm on the vin side and 107.1 ohm on the vout side (``emmfit:series_wire``).
+     - ``tests/test_ron.py::test_wire_resistance_of_the_switch_by_hand`` and ``test_switch_turned_round_keeps_its_pieces``. In that run the wire was 103.7 ohm on the vin side and 107.1 ohm on the vout side (``emmfit:series_wire``).
    * - D4
      - The boost estimate leaves out the keeper's charge through M7 and M2's exchange with vdd, so VB is 8 to 12 percent low.
      - Not built yet.
@@ -462,16 +462,16 @@ Main at commit 1345d4a was signed off on a clean clone and probed with decks out
      - None yet (``emmfit:settling_estimate``).
    * - D8
      - An nfet_01v8_lvt request (gm 877.1 uS, fT 2.365 MHz, VDS 0.342 V, VSB 0.169 V, margin 3 percent, max_fingers 200) needed 420 fingers at L = 14.6 um and was refused, although shorter lengths meet it.
-     - D8_FIX
-     - D8_TEST
+     - Where the worst-gm corner needs more fingers than ``max_fingers`` at the length of highest self-gain, the sizing takes the length of highest self-gain among those whose fingers fit, at the least VGS that holds fT at every corner, and says so in the summary line and the size file (``traded_for_fingers``, ``untraded_l``, ``untraded_fingers``). The request now takes L = 6.67 um, 200 fingers and 65.67 uA, with fT raised to 12.92 MHz.
+     - ``tests/test_sizing_second_simulation.py::test_length_traded_for_fingers_meets_both_targets_at_a_fresh_point`` at ss_125C and ff_hot_high (907.6 uS and 11.18 MHz, 925.5 uS and 11.42 MHz in fresh points). ``tests/test_sizing.py::test_finger_count_just_inside_the_limit_keeps_the_length``, ``test_finger_count_just_past_the_limit_trades_length_for_fingers``, ``test_size_file_says_when_length_was_traded``, ``test_traded_length_has_the_highest_self_gain_of_every_table_length_that_fits``, ``test_traded_length_is_found_in_any_order_of_the_corners`` and ``test_gm_that_fits_at_no_length_is_refused_naming_the_case``.
    * - D9
      - One refused case kept the other 19 sized cases of a request file out of the size file.
-     - D9_FIX
-     - D9_TEST
+     - ``emmfit size`` writes every case it sizes, prints each refusal with its message, lists the refused cases under ``[[refused]]`` in the size file and as rows of the comparison, and exits with 1.
+     - ``tests/test_sizing.py::test_command_with_a_refused_case_writes_the_others_and_fails`` with the refused case first and last, ``test_request_with_no_grid_length_between_its_bounds_is_refused``, and ``tests/test_sizing_report.py::test_size_file_names_the_traded_and_the_refused_cases``, ``test_size_file_of_refused_cases_alone_reads_back`` and ``test_comparison_gives_a_refused_case_one_row``.
    * - D10
      - A clean clone took 2314 s on 2 cores with other work on the machine, and the tables took 272 s against their budget of 4 minutes.
      - ``.ci/run`` prints the time of the tables and of the whole run, and the plan's budget table is measured at each review.
-     - CI_TIMES
+     - ``.ci/run`` on a clean clone of commit 8c79c23, held to two cores with ``taskset`` while one more pytest run used a third core: tables 265 s (over the 4-minute budget), unit tests 453 s (over the 5-minute budget, about 100 s of it the new sizings that trade length for fingers), benches 679 s and faults 808 s, 2311 s in all, within 60 minutes.
    * - D11
      - The stress bench's sine covers 8 of the 64 input phases, and a run of 65 periods found 1.9711 V at ff_hot_high against the bench's 1.9652 V.
      - Not built yet.
@@ -487,7 +487,7 @@ Main at commit 1345d4a was signed off on a clean clone and probed with decks out
    * - P1
      - The on-resistance row was met at 9.09 percent only because 210.7 ohm of wire, read from the netlist that the bench simulates, sat on both sides of the comparison. MS alone is 11.3 to 13.2 percent off.
      - The predict bench takes the on-resistance between the drain and source pieces of MS in the extracted netlist against Emmfit's figure for the device alone, and prints the wire and the port-to-port figure apart.
-     - ``tests/test_ron.py::test_device_alone_and_the_wire_on_the_stand_in_against_the_hand_figures`` (250.0 ohm between the pieces and 500.0 ohm port to port, as by hand) and ``tests/test_predict.py::test_switch_part_on_the_stand_in_takes_ms_alone_and_prints_the_wire_apart``. In RUN_REF the row read RON_FIGURES, so it is back on ``signoff/pending``.
+     - ``tests/test_ron.py::test_device_alone_and_the_wire_on_the_stand_in_against_the_hand_figures`` (250.0 ohm between the pieces and 500.0 ohm port to port, as by hand) and ``tests/test_predict.py::test_switch_part_on_the_stand_in_takes_ms_alone_and_prints_the_wire_apart``. In that run the row read 11.49, 11.30, 13.19 and 9.32 percent at tt, ss_cold_low, ff_hot_high and ff_hot_high_rc (7.64, 7.53, 9.09 and 6.40 port to port), so it is back on ``signoff/pending``.
    * - P2
      - Straps along both strips of MS would cut the wire but take the 0.04 fF of coupling from vin to vout that the droop row leaves.
      - Not built yet.

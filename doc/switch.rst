@@ -124,13 +124,15 @@ Estimates against the benches
      - 0.108 / 0.225
      - 0.109 / 0.226
 
-The SFDR estimate lies within 2.9 dB of the bench and above it at every corner, which is why it aims 5 dB over the row. Settling is 0.52 to 0.65 of the bench, within a factor of 2, because the estimate leaves out the slewing of MS after a full-scale step. The pedestal's change over the input is within a factor of 2 of the bench's with the same sign, but its level lies 0.7 to 1.7 mV high, which fails at tt (``emmfit:pedestal_estimate``). VB is 0.09 to 0.21 V low at every level. The keeper charges g through M7 at the start of track, before CB lifts it, and the charge balance leaves that out (``emmfit:boost_with_keeper``). The predict bench's ``ron_error_pct`` therefore reaches 9.09 percent at ff_hot_high and 0.3 V, under the row of 10. The sampling instant is 2 to 3 times early (``emmfit:sampling_instant_estimate``), though it moves the right way with the input (later for a hold at 0.3 V). Neither of the two bounds on the boost at ff that the plan names, g less vout after a full-scale step and q less g while x is dumped onto p, is estimated yet (``emmfit:ff_bounds``). The sizing holds only VB under its bound, and the stress bench measures both pairs.
+The SFDR estimate lies within 2.9 dB of the bench and above it at every corner, which is why it aims 5 dB over the row. Settling is 0.52 to 0.65 of the bench, within a factor of 2, because the estimate leaves out the slewing of MS after a full-scale step. The pedestal's change over the input is within a factor of 2 of the bench's with the same sign, but its level lies 0.7 to 1.7 mV high, which fails at tt (``emmfit:pedestal_estimate``). VB is 0.09 to 0.21 V low at every level. The keeper charges g through M7 at the start of track, before CB lifts it, and the charge balance leaves that out (``emmfit:boost_with_keeper``). The predict bench's ``ron_error_pct``, taken on MS alone, therefore reaches 13.19 percent at ff_hot_high and 0.3 V, over the row of 10 (``track_hold_20m:spec:ron_prediction*``). The sampling instant is 2 to 3 times early (``emmfit:sampling_instant_estimate``), though it moves the right way with the input (later for a hold at 0.3 V). Neither of the two bounds on the boost at ff that the plan names, g less vout after a full-scale step and q less g while x is dumped onto p, is estimated yet (``emmfit:ff_bounds``). The sizing holds only VB under its bound, and the stress bench measures both pairs.
 
 The on-resistance of MS in the block
 ------------------------------------
 
-The predict bench (``python3 -m emmfit.bench.predict design/gain_cases.toml --block design/track_hold_20m.toml``) measures MS on the extracted block at each corner. Three copies of the block hold vin at 0.3, 0.9 and 1.5 V, and the clock of the chip runs one hold phase and one track phase. A current of 10 uA steps into vout halfway through track, and the on-resistance is the change of vout less vin, from just before the step to the end of track, over 10 uA. This is port to port, so it includes the wires from vin and vout to MS, 210.7 ohm in the committed layout, which ``emmfit.extraction`` finds by nodal analysis of the extracted resistors. ``ron_error_pct`` is the worst error over the three levels. The log gives, for the worst level, the charge of every element on g, q and n in hold and in track, with the source of each number.
+The predict bench (``python3 -m emmfit.bench.predict design/gain_cases.toml --block design/track_hold_20m.toml``) measures MS on the extracted block at each corner. Three copies of the block hold vin at 0.3, 0.9 and 1.5 V, and the clock of the chip runs one hold phase and one track phase. A current of 10 uA steps into vout halfway through track. The on-resistance is the change of the voltage between the drain and source pieces of MS, from just before the step to the end of track, over 10 uA. ``emmfit.bench.ron`` finds those pieces in the extracted netlist (the nodes that the device line of MS names) and probes them inside each copy, so the wire from vin and vout to MS is no part of the figure. ``ron_error_pct`` is the worst error of Emmfit's figure for the device alone over the three levels. The log prints the wire apart, as the effective resistance of the extracted resistors from vin to the source piece and from the drain piece to vout, and gives the port-to-port figure for information. It also gives, for the worst level, the charge of every element on g, q and n in hold and in track, with the source of each number.
 
-In ``signoff run`` of commit b05b6d0 the on-resistance of MS was 628 to 653 ohm at tt, 631 to 663 at ss_cold_low, 678 to 718 at ff_hot_high and 672 to 702 at ff_hot_high_rc, port to port, and the worst errors were 7.64, 7.53, 9.09 and 6.40 percent.
+In ``signoff run`` of commit 8c79c23 the on-resistance of MS alone was 417 to 443 ohm at tt, 421 to 452 at ss_cold_low, 467 to 507 at ff_hot_high and 461 to 492 at ff_hot_high_rc, and the worst errors were 11.49, 11.30, 13.19 and 9.32 percent, each at 0.3 V. The wire was 103.7 ohm on the vin side and 107.1 ohm on the vout side, 210.7 ohm in all, and the port-to-port figure less the device's was 210.7 to 210.9 ohm in the same runs, which checks the nodal analysis against the simulation. Port to port the errors would have been 7.64, 7.53, 9.09 and 6.40 percent, because the same wire stands on both sides.
+
+The device-only measurement was checked on a stand-in block (``tests/cases/ron_resistor_standin.spice``) whose path from vin to vout is 100 ohm of wire, a 250 ohm conductance between the pieces of a switch, and 150 ohm more. The bench gave 250.0 ohm between the pieces and 500.0 ohm port to port at every level (``tests/test_ron.py``).
 
 The measurement was checked on the schematic netlist of the first hand sizing, where no wire lies in series with MS. The review case ``python3 -m emmfit.review benches/review/ron_track.sp --corner tt,1.8,27,nom,nom`` forces the same current 80 ns into track. Its on-resistance lay within 0.5 percent of the table's 1/gds at the VGS that it measured at tt and ss_cold_low, and within 2.4 percent at ff_hot_high, where g drooped during the 50 ns of the measurement. That case was not run again on this block.

@@ -564,4 +564,3 @@ def size_by_habit(request, tables, corners, design_corner, gm_id=10.0, length=0.
         raise SizingError(f"{where(request, design_corner)}: {error}") from None
     return Sized(request, length, table.finger_width, fingers, fingers, fingers * id_w * table.finger_width,
                  table.lookup("ft", length, vgs, request.vds, request.vsb), 0, figures)
-

@@ -2,7 +2,7 @@
 
 Emmfit is a sizing tool for analog blocks on the SkyWater SKY130 process (sky130A). It sizes transistors from lookup tables swept in ngspice at every process and temperature corner. Gain stages are sized with fT as the design variable, and sampling switches by on-resistance against channel charge, each at its own worst corner. Its first block is a single-ended bootstrapped track-and-hold, which Emmfit carries from one chip to the next by resizing it, not by redrawing it.
 
-This release holds the block for the 20 MS/s chip, sized by Emmfit's switch terms, with its schematic, layout and sign-off, the lookup tables, and the sizing of gain stages. The block meets SFDR, settling, the pedestal and the supply current at all four corners of its configuration, and it does not yet meet the terminal voltage or the droop (see [What is open](#what-is-open)).
+This release holds the block for the 20 MS/s chip, sized by Emmfit's switch terms, with its schematic, layout and sign-off, the lookup tables, and the sizing of gain stages. The block meets SFDR, settling, the pedestal, the droop and the supply current at all four corners of its configuration. It does not yet meet the terminal voltage, and Emmfit's on-resistance of MS is not yet within the specification's 10 percent of the simulated device (see [What is open](#what-is-open)).
 
 ## The track-and-hold block
 
@@ -60,24 +60,26 @@ Each step removes its output before it starts, so a failed step leaves no view o
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/track_hold_20m.toml` of commit b05b6d0, on the netlist that Magic extracted from the layout with wire resistance and capacitance. ff_hot_high_rc is ff at 1.89 V and 125 C with high R and C, which the configuration adds to the specification's three corners. The pedestal at each corner is without mismatch. At tt the locked pedestal row also runs 20 mismatch samples. `doc/benches.rst` describes each bench and its second calculation.
+Every figure below comes from one `signoff run signoff/track_hold_20m.toml` of commit 8c79c23, run by `.ci/run` on a clean clone, on the netlist that Magic extracted from the layout with wire resistance and capacitance. ff_hot_high_rc is ff at 1.89 V and 125 C with high R and C, which the configuration adds to the specification's three corners. The pedestal at each corner is without mismatch. At tt the locked pedestal row also runs 20 mismatch samples. `doc/benches.rst` describes each bench and its second calculation.
 
 | Figure | tt | ss_cold_low | ff_hot_high | ff_hot_high_rc | Limit |
 |---|---|---|---|---|---|
 | sfdr_db, 64 held samples at 9.6875 MHz | 67.85 | 64.03 | 66.43 | 66.21 | at least 60 |
 | settling_ns, full-scale step to 0.1 percent | 7.02 | 9.16 | 6.24 | 7.58 | at most 20 |
-| pedestal_mv, worst of 0.3, 0.9 and 1.5 V | 1.535 | 1.568 | 1.914 | 2.092 | at most 3 |
+| pedestal_mv, worst of 0.3, 0.9 and 1.5 V, at the end of the hold edge | 1.548 | 1.640 | 1.928 | 2.075 | at most 3 |
 | avg_current_ua, from vdd over the SFDR run | 4.91 | 4.50 | 5.43 | 5.77 | at most 100 |
 | max_pair_v, any terminal pair of any device | 1.938 | 1.880 | 1.965 | 1.965 | at most 1.95 |
-| droop_mv, over 25 ns from the sampling instant | 4.24 | 5.52 | 3.41 | 4.16 | at most 0.5 |
-| ron_error_pct, predicted against simulated on-resistance of MS | 7.64 | 7.53 | 9.09 | 6.40 | at most 10 |
+| droop_mv, over 25 ns from the end of the hold edge | 0.415 | 0.375 | 0.465 | 0.373 | at most 0.5 |
+| ron_error_pct, predicted against simulated on-resistance of MS alone | 11.49 | 11.30 | 13.19 | 9.32 | at most 10 |
 | max_forward_v, any junction (stretch row) | 0.710 | 0.596 | 0.663 | 0.680 | at most 0.3 |
 | settling_ns with MS at one 0.42 um finger (fault undersized_switch) | 23.4 to 38.9 at the four corners | | | | |
 | sfdr_db with CB halved (fault half_boost_cap) | 56.93 at ss_cold_low, 3 of 4 corners under 60 | | | | |
 
-The pedestal over 20 mismatch samples at tt was 1.489 to 1.675 mV. The layout's bounding box is 870.8 um2 (stretch goal 1200 um2), with 190.9 fF of extracted wiring capacitance and 696 wire resistors. Both faults are caught. The largest spur is the second harmonic at every corner.
+The pedestal over 20 mismatch samples at tt was 1.475 to 1.688 mV. The layout's bounding box is 870.8 um2 (stretch goal 1200 um2), with 190.9 fF of extracted wiring capacitance and 696 wire resistors. Both faults are caught. The largest spur is the second harmonic at every corner.
 
-The terminal voltage is 15 mV over the rating at both ff corners, where phi's edge kicks the gate of M4 above vdd at the start of track while phib's edge pulls the well w below ground. The droop window starts at the sampling instant, and the rest of the hold edge (the gate's overlap and the drain junction of MS as g and w return to ground) lands inside it, so the row is out of reach with this topology. Both stay on `signoff/pending` with their attempts.
+The pedestal and the droop are split at the end of the hold edge, which the benches find in vout 1.24 to 2.43 ns after the clock's falling edge. Every charge that the edge delivers, the well w and the cancellation pair included, counts in the pedestal, and the droop is what the held value does over the next 25 ns, almost all of it the input fed through while it moves by 1.2 V.
+
+The terminal voltage is 15 mV over the rating at both ff corners, where phi's edge kicks the gate of M4 above vdd at the start of track while phib's edge pulls the well w below ground. It stays on `signoff/pending` with its attempts. The on-resistance row is taken between the drain and source of MS in the extracted netlist, so the 210.7 ohm of wire in series with MS is no part of it. Emmfit's estimate of the boosted VGS leaves out the keeper's charge, so its on-resistance of MS lies 9.3 to 13.2 percent above the simulated one, and the row stays on `signoff/pending` too. Port to port, with the wire on both sides, the error would be 6.4 to 9.1 percent.
 
 The settling bench extrapolates the decay of the error where vout has not settled by the end of track. At ss_cold_low with the undersized switch of the first hand sizing, the extrapolated 33.66 ns agreed with 33.50 ns from a 125 ns track phase on the schematic netlist (`tests/test_settling_second_simulation.py`).
 
