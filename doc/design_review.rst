@@ -508,3 +508,19 @@ Main at commit 1345d4a was signed off on a clean clone and probed with decks out
      - A stand-in of the 50 MS/s hold run was refused by ``emmfit.bench.sfdr`` with "time does not increase" at a point that ngspice repeats at a breakpoint, and the stress bench's check was as strict.
      - ``emmfit.bench.waveform.kept_points`` keeps the last point at each instant and refuses time that goes back or is not finite. ``read_wrdata`` and the stress bench use it, and each post script prints a line when it drops a point.
      - ``tests/test_waveform.py::test_repeated_time_keeps_the_later_point``, ``test_time_that_goes_back_fails``, and the repeated-point cases of ``tests/test_sfdr.py``, ``tests/test_settling.py``, ``tests/test_stress.py``, ``tests/test_droop.py`` and ``tests/test_pedestal.py``.
+
+Runs outside the configuration
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - ff at 1.89 V and -40 C puts M4 further over the rating, and 100 fF on vout fails SFDR at ss, 1.62 V and 125 C (runs outside CI, not repeated here).
+     - README and ``signoff/pending`` say so.
+     - None.

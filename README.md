@@ -11,7 +11,7 @@ The block samples vin onto a 1 pF MIM hold capacitor through a bootstrapped NMOS
 | Port | Direction | Description |
 |---|---|---|
 | vin | input | analog input, 0.3 to 1.5 V |
-| vout | output | top plate of the hold capacitor |
+| vout | output | top plate of the hold capacitor, unloaded in every figure of this README |
 | clk | input | sample clock, 0 to vdd, high to track |
 | vdd | supply | 1.62 to 1.89 V |
 | vss | ground | substrate and ground |
@@ -60,7 +60,7 @@ Each step removes its output before it starts, so a failed step leaves no view o
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/track_hold_20m.toml` of commit 8c79c23, run by `.ci/run` on a clean clone, on the netlist that Magic extracted from the layout with wire resistance and capacitance. ff_hot_high_rc is ff at 1.89 V and 125 C with high R and C, which the configuration adds to the specification's three corners. The pedestal at each corner is without mismatch. At tt the locked pedestal row also runs 20 mismatch samples. `doc/benches.rst` describes each bench and its second calculation.
+Every figure below comes from one `signoff run signoff/track_hold_20m.toml` of commit 8c79c23, run by `.ci/run` on a clean clone, on the netlist that Magic extracted from the layout with wire resistance and capacitance. ff_hot_high_rc is ff at 1.89 V and 125 C with high R and C, which the configuration adds to the specification's three corners. The pedestal at each corner is without mismatch. At tt the locked pedestal row also runs 20 mismatch samples. Every bench leaves vout unloaded. A load of 100 fF on vout fails the SFDR row at ss, 1.62 V and 125 C. `doc/benches.rst` describes each bench and its second calculation.
 
 | Figure | tt | ss_cold_low | ff_hot_high | ff_hot_high_rc | Limit |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The pedestal over 20 mismatch samples at tt was 1.475 to 1.688 mV. The layout's 
 
 The pedestal and the droop are split at the end of the hold edge, which the benches find in vout 1.24 to 2.43 ns after the clock's falling edge. Every charge that the edge delivers, the well w and the cancellation pair included, counts in the pedestal, and the droop is what the held value does over the next 25 ns, almost all of it the input fed through while it moves by 1.2 V.
 
-The terminal voltage is 15 mV over the rating at both ff corners, where phi's edge kicks the gate of M4 above vdd at the start of track while phib's edge pulls the well w below ground. It stays on `signoff/pending` with its attempts. The on-resistance row is taken between the drain and source of MS in the extracted netlist, so the 210.7 ohm of wire in series with MS is no part of it. Emmfit's estimate of the boosted VGS leaves out the keeper's charge, so its on-resistance of MS lies 9.3 to 13.2 percent above the simulated one, and the row stays on `signoff/pending` too. Port to port, with the wire on both sides, the error would be 6.4 to 9.1 percent.
+The terminal voltage is 15 mV over the rating at both ff corners of the configuration, where phi's edge kicks the gate of M4 above vdd at the start of track while phib's edge pulls the well w below ground. At ff, 1.89 V and -40 C it fails further over the rating, at M4 as g falls at the hold edge. It stays on `signoff/pending` with its attempts. The on-resistance row is taken between the drain and source of MS in the extracted netlist, so the 210.7 ohm of wire in series with MS is no part of it. Emmfit's estimate of the boosted VGS leaves out the keeper's charge, so its on-resistance of MS lies 9.3 to 13.2 percent above the simulated one, and the row stays on `signoff/pending` too. Port to port, with the wire on both sides, the error would be 6.4 to 9.1 percent.
 
 The settling bench extrapolates the decay of the error where vout has not settled by the end of track. At ss_cold_low with the undersized switch of the first hand sizing, the extrapolated 33.66 ns agreed with 33.50 ns from a 125 ns track phase on the schematic netlist (`tests/test_settling_second_simulation.py`).
 
